@@ -1,0 +1,70 @@
+# ------------------------------------------------------------------------------
+# Makefile  builds, benches and checks of alotrack
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  ?= signoff/alotrack.toml
+CORNER  ?= tt
+BENCH   ?= lock
+BUILD   := build
+
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all deps rtl lock bench test model transfer signoff pending clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Test-mode counter for d_cosim
+# ------------------------------------------------------------------------------
+
+rtl: $(BUILD)/rtl/vco_counter
+
+$(BUILD)/rtl/vco_counter: rtl/vco_counter.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+lock: deps rtl
+	signoff sim $(CONFIG) lock --corner $(CORNER)
+
+bench: deps rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+model: deps
+	$(PYTHON) -m model.loop
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff: deps rtl
+	status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

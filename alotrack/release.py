@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# release.py  forced points, hold and stream alignment of a release
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from alotrack import line, macro, measure
+from alotrack.macro import BenchError, Stream, Transient
+
+VCO_HZ = 2 * line.BAUD
+FORCED_POINTS = (0.35, 0.60, 0.85)       # V, brackets the 20 MHz control at every corner
+FORCED_SETTLE = 0.3e-6
+FORCED_WINDOW = 1.0e-6                   # about 20 VCO periods
+HOLD_TOLERANCE = 0.02e6                  # Hz
+HOLD_TRIES = 3
+
+
+def forced_points(corner):
+    runs = [Transient(f"forced_{value:.2f}", FORCED_SETTLE + FORCED_WINDOW, [(0.0, value)])
+            for value in FORCED_POINTS]
+    results = macro.simulate_all(corner, runs, macro.workers())
+    frequencies = [macro.vco_frequency(vectors, corner.vdd, FORCED_SETTLE, FORCED_SETTLE + FORCED_WINDOW)
+                   for vectors in results]
+    return list(FORCED_POINTS), frequencies
+
+
+def hold_pass(corner, targets, forces, frequencies):
+    """Finds each run's force, checks its held frequency, and records its frames at release."""
+    forces, frequencies = list(forces), list(frequencies)
+    settings = {name: measure.force_for(target, forces, frequencies) for name, target in targets.items()}
+    held, firsts, null = {}, {}, None
+    pending = list(targets)
+    for attempt in range(HOLD_TRIES):
+        runs = [Transient(f"hold_{name}_{attempt}", macro.RELEASE + 0.3e-6, [(0.0, settings[name])])
+                for name in pending]
+        results = macro.simulate_all(corner, runs, macro.workers())
+        still = []
+        for name, vectors in zip(pending, results):
+            frequency = macro.vco_frequency(vectors, corner.vdd, macro.START_US * 1e-6, macro.RELEASE)
+            forces.append(settings[name])
+            frequencies.append(frequency)
+            held[name] = frequency
+            centres, _ = macro.centres(vectors, corner.vdd, macro.RELEASE)
+            firsts[name] = centres[0]
+            null = macro.null_time(vectors)
+            if abs(frequency - targets[name]) > HOLD_TOLERANCE:
+                settings[name] = measure.force_for(targets[name], forces, frequencies)
+                still.append(name)
+        pending = still
+        if not pending:
+            break
+    if pending:
+        raise BenchError("held frequency more than 0.02 MHz from its target for "
+                         + ", ".join(f"{name} ({held[name] / 1e6:.4f} MHz)" for name in pending))
+    return settings, held, firsts, null
+
+
+def aligned_stream(symbols, release_symbol, first_centre, null, phase):
+    """Stream shifted so that the first frame centre after release lies at `phase` of its symbol."""
+    before = int(np.floor((first_centre - null - phase * line.UI) / line.UI))
+    shift = first_centre - null - phase * line.UI - before * line.UI
+    first = release_symbol - before
+    if first < 0:
+        raise BenchError("stream too short ahead of the release")
+    return Stream(symbols[first:], shift), before

@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# lock.py  lock bench: two releases against a locked reference
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from alotrack import line, macro, measure, release
+from alotrack.macro import Transient
+from model import loop as model
+
+STRETCH = model.STRETCH
+LEAD = model.REFERENCE_LEAD
+DECIDE_AFTER = model.DECIDE_AFTER
+
+TARGETS = {"ref": release.VCO_HZ, "fast": release.VCO_HZ * 1.01, "slow": release.VCO_HZ * 0.99}
+
+
+def main():
+    corner = macro.Corner.from_environment()
+    nominal, stretch, model_null, _, symbols = model.nominal()
+    set_phase, _ = model.worst_phase(nominal, stretch, model_null)
+
+    forces, frequencies = release.forced_points(corner)
+    settings, held, firsts, null = release.hold_pass(corner, TARGETS, forces, frequencies)
+
+    release_symbol = {"ref": stretch.start - LEAD, "fast": stretch.start, "slow": stretch.start}
+    length = {"ref": STRETCH + LEAD, "fast": STRETCH, "slow": STRETCH}
+    runs, offsets = [], {}
+    for name in TARGETS:
+        run_stream, before = release.aligned_stream(symbols, release_symbol[name], firsts[name], null, set_phase)
+        offsets[name] = (run_stream, before)
+        stop = firsts[name] + (length[name] + 2) * line.UI
+        runs.append(Transient(f"final_{name}", stop, [(0.0, settings[name])], macro.RELEASE, run_stream))
+    results = dict(zip(TARGETS, macro.simulate_all(corner, runs, macro.workers())))
+
+    readings = {}
+    for name, vectors in results.items():
+        run_stream, before = offsets[name]
+        origin = run_stream.launch(before) + null
+        centres, late = macro.centres(vectors, corner.vdd, macro.RELEASE)
+        index, phase = measure.symbol_phase(centres, origin)
+        skip = LEAD if name == "ref" else 0
+        times = origin + (skip + np.arange(STRETCH)) * line.UI
+        readings[name] = {
+            "release_phase": phase[0] + index[0],
+            "phase": measure.per_symbol(index - skip, phase, STRETCH),
+            "control": measure.sample_at(vectors["time"], macro.vector(vectors, "v(xdut.vctrl)"), times),
+            "index": index,
+            "decisions": macro.decisions(vectors, corner.vdd, late),
+        }
+
+    reference = readings["ref"]
+    vctrl, phase, errors, single, single_mean = [], [], 0, [], []
+    for name in ("fast", "slow"):
+        band = measure.control_band(settings[name], settings["ref"])
+        run = readings[name]
+        vctrl_reading, phase_reading = measure.against_reference(
+            run["control"], run["phase"], reference["control"], reference["phase"], band)
+        vctrl.append(vctrl_reading)
+        phase.append(phase_reading)
+        errors += measure.decision_errors(run["index"], run["decisions"],
+                                          symbols[stretch.start:], DECIDE_AFTER, STRETCH - 1)
+        final = np.mean(run["control"][-32:])
+        single.append(measure.settle_symbols(run["control"] - final, band))
+        single_mean.append(measure.settle_symbols(run["control"] - final, band, window=32))
+    half_band = measure.control_band(settings["fast"], settings["slow"]) / 2
+    half_control = (readings["fast"]["control"] - readings["slow"]["control"]) / 2
+    half_phase = measure.wrap_ui(readings["fast"]["phase"] - readings["slow"]["phase"]) / 2
+
+    ref_vectors = results["ref"]
+    stop = ref_vectors["time"][-1]
+    figures = {
+        "decision_errors": errors,
+        "vctrl_settle_symbols": measure.worse(*vctrl),
+        "phase_settle_symbols": measure.worse(*phase),
+        "lock_symbols": measure.worse(*vctrl, *phase),
+        "power_mw": macro.power_mw(ref_vectors, corner.vdd, stop - 100 * line.UI, stop),
+        "release_phase_set_ui": set_phase,
+        "release_phase_ui": readings["fast"]["release_phase"],
+        "release_phase_slow_ui": readings["slow"]["release_phase"],
+        "release_phase_ref_ui": readings["ref"]["release_phase"],
+        "held_fast_mhz": held["fast"] / 1e6,
+        "held_slow_mhz": held["slow"] / 1e6,
+        "held_ref_mhz": held["ref"] / 1e6,
+        "force_fast_v": settings["fast"],
+        "force_slow_v": settings["slow"],
+        "force_ref_v": settings["ref"],
+        "vctrl_settle_fast_symbols": vctrl[0],
+        "vctrl_settle_slow_symbols": vctrl[1],
+        "phase_settle_fast_symbols": phase[0],
+        "phase_settle_slow_symbols": phase[1],
+        "single_vctrl_fast_symbols": single[0],
+        "single_vctrl_slow_symbols": single[1],
+        "single_mean32_fast_symbols": single_mean[0],
+        "single_mean32_slow_symbols": single_mean[1],
+        "halfdiff_vctrl_symbols": measure.settle_symbols(half_control, half_band),
+        "halfdiff_phase_symbols": measure.settle_symbols(half_phase, 0.05),
+        "null_ui": null / line.UI,
+    }
+    macro.print_figures(figures)
+
+
+if __name__ == "__main__":
+    macro.bench_main(main, "lock")

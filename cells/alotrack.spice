@@ -1,0 +1,39 @@
+* ------------------------------------------------------------------------------
+* alotrack.spice  timing-recovery macro top level
+* ------------------------------------------------------------------------------
+
+.subckt alotrack VDD VSS RXIN VTHP VTHN TEST VFORCE CLKREC DPOS DNEG VCO_OUT
+
+* references
+xbias VDD VSS ib_ota ib_vco vref bias
+
+* oscillator
+xvco VDD VSS vctrl ib_vco p1 p2 VCO_OUT vco
+
+* frame sequencer and switch drivers
+xseq VDD VSS p1 p2 DPOS DNEG TEST sae sal bte bteb btl btlb xbb xbbb xef xlf xer xlr
++ cti ctib cts ctsb slck CLKREC sequencer
+
+* samplers and integrator, OUT and FB joined here
+xth VDD VSS RXIN vref te tl sae sal bte bteb btl btlb xbb xbbb track_hold
+xint VDD VSS vref te tl vctrl vctrl xef xlf xer xlr cti ctib cts ctsb TEST VFORCE ib_ota
++ integrator
+
+* ternary slicer
+xslicer VDD VSS RXIN VTHP VTHN slck DPOS DNEG slicer
+
+* threshold decoupling
+* 8 x 10u/10u: about 12 pF each in inversion, holds comparator kickback to about 3 mV
+xcthp VSS VTHP VSS VSS sg13_lv_nmos w=10u l=10u m=8
+xcthn VDD VTHN VDD VDD sg13_lv_pmos w=10u l=10u m=8
+
+* estimated wire loads between blocks
+cw_vctrl vctrl VSS 20f
+cw_p1    p1    VSS 20f
+cw_p2    p2    VSS 20f
+cw_vref  vref  VSS 30f
+cw_slck  slck  VSS 10f
+cw_dpos  DPOS  VSS 10f
+cw_dneg  DNEG  VSS 10f
+
+.ends alotrack

@@ -1,0 +1,79 @@
+* ------------------------------------------------------------------------------
+* bias.spice  beta-multiplier reference with start-up and VREF
+* ------------------------------------------------------------------------------
+
+.subckt bias VDD VSS IB_OTA IB_VCO VREF
+
+* ------------------------------------------------------------------------------
+* Beta-multiplier core
+* ------------------------------------------------------------------------------
+
+* 2u/2u and 4 x 2u/2u: K = 4, long for low mismatch
+xmn1  n1     n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+xmn2  pg     n1   rs   VSS  sg13_lv_nmos w=2u  l=2u m=4
+* 48u/1u (12.5 kohm): 10 uA at tt
+xr1   rs     VSS  VSS       rppd w=1u l=48u b=0
+* 10u/10u PMOS in inversion, about 1.5 pF on rs: a whole-macro run whose
+* time step stalled on the core ran through once rs had it
+xcrs  VDD    rs   VDD  VDD  sg13_lv_pmos w=10u l=10u
+* 8u/2u: about 0.6 V Vsg, long against supply sensitivity
+xmp1  n1     pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
+xmp2  pg     pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
+
+* About 3 pF on n1 and pg slows the core well below the switching edges
+* that couple in through the mirrors.
+* 2 x 10u/10u: about 3 pF each
+xcn1  VSS    n1   VSS  VSS  sg13_lv_nmos w=10u l=10u m=2
+xcpg  VDD    pg   VDD  VDD  sg13_lv_pmos w=10u l=10u m=2
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* 0.15u/10u: weak pull-up, well under 1 uA once running
+xms1  su     VSS  VDD  VDD  sg13_lv_pmos w=0.15u l=10u
+* 2u/2u: pulls su down once the core carries current
+xms2  su     n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+* 1u/0.5u: injects from pg into n1 while su is high
+xms3  pg     su   n1   VSS  sg13_lv_nmos w=1u  l=0.5u
+* 2u/2u: about 60 fF, holds su through the mirror kicks
+xcsu  VSS    su   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+
+* ------------------------------------------------------------------------------
+* Reference outputs
+* ------------------------------------------------------------------------------
+
+* 2u/2u: 1:1 copies of xmn1
+xmo1  IB_OTA n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+xmo2  IB_VCO n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+
+* ------------------------------------------------------------------------------
+* VREF
+* ------------------------------------------------------------------------------
+
+* replica, VIN sits one follower Vgs above the reference diode
+* 8u/2u: 10 uA from the core
+xmpr  VIN    pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
+* 4u/1u: matches xmf and xme in density and body bias
+xmfr  VIN    VIN  VR   VSS  sg13_lv_nmos w=4u  l=1u
+* 2u/1u: density chosen for the flattest VREF over corners
+xmr   VR     VR   VSS  VSS  sg13_lv_nmos w=2u  l=1u
+
+* Flipped follower. xmf carries a fixed 10 uA, so VREF copies VR, and xms
+* sinks whatever the load pushes in. xme is a plain follower beside it that
+* sources the droops and charges the decoupling at power-up.
+* 8u/2u: 10 uA into X
+xmpx  X      pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
+xmf   X      VIN  VREF VSS  sg13_lv_nmos w=4u  l=1u
+* 1u/1u: 30 uA at about 0.65 V Vgs, which keeps xmf saturated at ff_hot
+xms   VREF   X    VSS  VSS  sg13_lv_nmos w=1u  l=1u
+* 2 x 4u/1u: 20 uA when settled, charges VREF within 1 us of power-up
+xme   VDD    VIN  VREF VSS  sg13_lv_nmos w=4u  l=1u m=2
+
+* The sampler tracking a full line swing moves 0.6 pC through VREF in about
+* 20 ns, faster than any follower on this current can answer, so the
+* decoupling alone holds VREF to 2 mV.
+* 440 x 10u/10u: about 470 pF
+xcd   VSS    VREF VSS  VSS  sg13_lv_nmos w=10u l=10u m=440
+
+.ends bias

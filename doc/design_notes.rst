@@ -1,0 +1,258 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst  loop values, run times and design failures
+.. ------------------------------------------------------------------------------
+
+=====================
+alotrack design notes
+=====================
+
+1 Loop values
+=============
+
+The loop values were chosen with the sampled-loop model (``make model``, which runs
+``python3 -m model.loop``). The model runs the x^20 + x^3 + 1 dicode stream through the
+isolated-pulse response of the bench's line model (four RC sections, 400 ohm and 211 pF, 6.0 dB at
+5 MHz with the 50 ohm source and 0.5 pF of receiver load), updates only on marks, applies each
+VCTRL update 0.3 frame after the frame centre, and carries the slow centre (CT shares its charge
+with Ccen on each mark) and the 1% hold and release with C1, CT and Ccen preset. Each release is
+read against a reference released 200 symbols earlier at 20.00 MHz, with the reading code of the
+lock bench, at the release phase that gives the longest lock.
+
+The line gives a received mark peak of 0.329 V and a wave-difference null 0.974 UI after launch.
+The data-averaged characteristic has a slope Kd of 1.05 V/UI at its null (0.70 V/UI for the
+isolated pulse). The measured stretch starts at stream symbol 653 and holds a run of ten zeros
+before symbol 150. The table below gives the model's figures for the three loop gains asked of
+the corners (model, run of ``make model``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - K/Kc
+     - Kvco (MHz/V)
+     - Worst release phase (UI)
+     - Lock (symbols)
+     - Phase jitter (UI rms)
+     - VCTRL step scatter (mV rms)
+     - Errors after 150
+     - Slips in 20,000 symbols, delay 0.3 / 0.4
+   * - 0.15
+     - 11.7
+     - -0.50
+     - 79
+     - 0.014
+     - 25.1
+     - 0
+     - 0 / 0
+   * - 0.19
+     - 14.8
+     - -0.50
+     - 79
+     - 0.017
+     - 26.1
+     - 0
+     - 0 / 0
+   * - 0.25
+     - 19.4
+     - -0.50
+     - 77
+     - 0.025
+     - 27.8
+     - 0
+     - 0 / 0
+
+The chosen values follow. The two sampling capacitors are joined in series in the transfer, so
+the charge per mark is (Cu/2)(VL - VE); Cu is therefore 0.98 pF per channel (two 0.49 pF units)
+to keep (Cu/2)/(C1 + CT) at 0.33. The lock time is set by the slow centre (CT/(CT + Ccen) = 1/17)
+rather than by K, so K is kept at 0.19 Kc for the lowest jitter that still leaves margin at the
+0.15 floor over corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Reason
+   * - C1
+     - 0.5 pF
+     - integrating capacitor
+   * - CT
+     - 1.0 pF
+     - CT/C1 = 2, no slips at K/Kc 0.25 with a 0.4 frame delay
+   * - Cu
+     - 0.98 pF per channel
+     - series transfer gain (Cu/2)/(C1 + CT) = 0.33
+   * - Ccen
+     - 16 pF
+     - slow centre of 1/17 per mark
+   * - Kvco
+     - 15 MHz/V at 20 MHz
+     - K/Kc = 0.19 with Kd = 1.05 V/UI
+
+2 Design failures
+=================
+
+Each failure met while the first cut was built is listed with its cause and its fix. All were
+seen in schematic simulations at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - ota
+     - Open-loop gain of 50 dB against 60 dB, because the NMOS output resistance of this kit is
+       low at any length.
+     - Cascoded driver and a longer first stage: 62 to 64 dB of loop gain.
+   * - ota_loop bench
+     - The operating point failed (no solution at ss_cold), because VCEN and the summing node float.
+     - A passive DC path in the bench (large inductors) and a double-injection probe at the OUT
+       and FB join, which keeps the feedback network's load on OUT.
+   * - integrator
+     - Equal samples stepped the output by 7 to 9 mV per mark against 1.7 mV, because the joined
+       bottom plates float during the transfer and take the charge of their own switches.
+     - Half-size dummy switches on the plate side, on SUM and on CT.
+   * - integrator
+     - A MOS Ccen leaked about 5 nA/pF at ff_hot (gate tunnelling), 50 mV of VCEN drift in 10 us.
+     - Ccen built from four 4 pF cap_cmim units.
+   * - integrator
+     - Transmission gates had a dead zone near 0.6 V at ss_cold from the PMOS body effect.
+     - The CT gates have their PMOS wells on FB and VCEN.
+   * - integrator
+     - Transfer settling had an 18 ns tail at ss_cold, from the XBB gate near threshold at
+       mid-rail.
+     - XBB widened to 32 um and 64 um, transfer switches to 6 um.
+   * - vco
+     - The PMOS-input half of the V-to-I amplifier could not pull the pass gate high enough at
+       VCTRL = 0.2 V.
+     - A second NMOS pair behind PMOS level-shift followers, sharing the load.
+   * - vco
+     - Separate tails for the two pairs left a false stable state at VCTRL = 0.8 V.
+     - One shared tail, and follower loads that clamp near VDD - Vth.
+   * - vco
+     - 55 degrees of V-to-I phase margin at tt, lost to the follower pole.
+     - Smaller pairs and mirrors, longer follower loads: 65 to 74 degrees.
+   * - vco
+     - P1 was 2 ns narrower than P2 at ss_cold, from a squaring stage off 50% duty.
+     - Squaring inverter NMOS widened from 0.5 um to 1 um.
+   * - bias
+     - VREF from a replica follower spread from 0.31 V to 0.50 V over corners.
+     - A diode-connected NMOS fed with twice the core current: 0.40 V to 0.43 V.
+   * - strongarm
+     - A NAND latch on the comparator outputs loaded them unequally, about 20 mV of hysteresis.
+     - Identical output inverters feeding a NOR latch.
+   * - strongarm
+     - Neither an NMOS nor a PMOS pair alone works over 0.44 V to 0.76 V at ss_cold.
+     - A PMOS dynamic preamplifier drives fold devices in parallel with the NMOS pair.
+   * - strongarm
+     - Kickback of 9 to 22 mV on a 1 kohm, 2 pF threshold source moved the threshold 3 to 4 mV.
+     - VTHP and VTHN are decoupled by about 12 pF of MOS capacitance at the top level.
+   * - sequencer
+     - BTL opening led the transfer by only 0.68 ns at tt.
+     - Longer delay inverters: at least 1.27 ns at every corner.
+   * - lock bench
+     - The whole macro ran at 89 s per simulated microsecond with gear and reltol = 1e-4, so the
+       42 us reference run would take an hour.
+     - Trapezoidal integration with reltol = 1e-3: about 22 s per microsecond.
+   * - lock bench
+     - With trapezoidal integration the time step collapsed at the bias core's diode node, and
+       with gear too at other instants.
+     - Compensation capacitance on the bias core nodes, 100 Newton iterations a step, and looser
+       absolute and truncation tolerances (vntol = 10 uV, abstol = 100 pA, trtol = 20).
+   * - bias
+     - VREF moved 18.7 mV under the real sampler and transfer charge (54 pF behind 3 kohm).
+     - A flipped follower and about 470 pF of MOS decoupling: 1.7 to 1.8 mV.
+   * - ota
+     - With the real bias (7.2 uA at ss_cold) the loop crossover fell to 74 MHz against 85 MHz.
+     - Cc 0.25 pF and Rz about 4.5 kohm: 88 MHz with at least 63.9 degrees.
+   * - ota
+     - A systematic offset of -7.3 mV at ff_hot put -2.2 mV into every transfer step.
+     - Mirror loads resized to the driver's current density: worst step -0.74 mV.
+   * - startup bench
+     - With VREF in the check, the 1 us ramp settled in 1.93 us at ss_cold (470 pF charged by
+       10 uA).
+     - The plain follower doubled to 20 uA: 1.0 us, 1.5 us once the core capacitors were added.
+   * - sequencer
+     - At the real switch loads (210 fF on XBB) the transfer opened only 0.9 ns before H4.
+     - The transfer window ends on P1 itself and H4 switches close on a slow P2 edge.
+   * - vco_counter
+     - The reset test counted 2471 unknown outputs on a clean design, because this Icarus
+       returns 1 from $isunknown of any concatenation.
+     - COUNT and DONE are tested separately.
+   * - counter_flow
+     - A second flow run finished in 6 s on the outputs of the first.
+     - The flow script empties its work folder first.
+   * - lock bench
+     - A series supply resistance without decoupling stalled the time step at the supply node.
+     - The macro is fed from an ideal supply; its current is read from the source.
+   * - lock bench
+     - With a 0.5 ns step limit the solver stepped across VCO output edges and stalled; it named
+       the bias core's nodes, which were quiet at the time.
+     - A 0.2 ns step limit, and one repeat with 0.15 ns for a run that stalls all the same.
+   * - lock bench
+     - The first sign-off run stopped at every corner on "no frame maps to the first symbol":
+       released at -0.5 UI, the slow release's first frame maps to the symbol before the stretch
+       and its second to symbol 1.
+     - Symbol 0 takes the value of symbol 1 when only it is missing; two missing symbols are
+       still an error (tests/test_measure.py).
+
+3 Simulation cost
+=================
+
+The whole macro has about 320 transistors. With trapezoidal integration, reltol = 1e-3 and a
+0.5 ns step limit it ran at about 25 s per simulated microsecond on one core at tt: the 1.9 us
+hold passes of the lock bench took 45 s to 52 s each, so a 2 us run took about 50 s. That step
+limit let the solver step across the VCO output edges and stall now and then, so the benches
+use a 0.2 ns limit, at which 5 us of the macro took 189 s: 38 s per microsecond, or about 76 s
+for a 2 us run. With gear and reltol = 1e-4 the macro ran at 89 s per microsecond. The device
+count is the main lever (about 4.5 us per device evaluation); the second sequencer cut went
+from 158 to 106 devices.
+
+The longest process of the lock bench is the reference run, 41.9 us of transient, about 27 min.
+The three final runs of one corner run side by side, after three forced-point runs (1.3 us) and
+three hold passes (1.9 us, repeated once when a held frequency misses 20.20, 19.80 or 20.00 MHz
+by more than 0.02 MHz). The phase bench runs one 20 us release after its own forced points and
+hold pass. The table below gives the wall times of one local run of the whole sign-off on this
+machine (8 cores), in which every bench ran beside the others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time in the sign-off run
+     - Minutes allowed
+   * - lock, each corner
+     - 42 to 44 min
+     - 90
+   * - phase, each corner or mismatch sample
+     - 15 to 27 min
+     - 60
+   * - testmode, each corner
+     - 12.6 to 15.6 min (block runs outside sign-off)
+     - 30
+   * - ota_settle, ota_loop, transfer, vco_vi_loop, startup
+     - under 3 min together
+     - 30
+
+A whole sign-off run holds three corners of lock (nine processes), three corners and eight
+mismatch samples of phase, three of testmode and the short benches: about 430 core-minutes.
+On 8 cores that fits inside the 120 min CI limit; on a 2-core machine it does not, and the
+eight mismatch samples of phase alone then take about an hour.
+
+4 Lock readings
+===============
+
+The lock figures of the local sign-off run were read again from its stored transients once the
+reading error was fixed, and the lock bench at tt was then rerun whole with the same result. Every
+corner made no decision error after symbol 150, and the sampling
+phase of both releases came within 0.05 UI of the reference's within 15 to 22 symbols. The VCTRL
+reading did not settle into its 0.67 mV band at any corner (201, the stretch length plus one). At
+tt the difference from the reference falls to within about 1 mV by symbol 80 but keeps excursions
+of 1 to 5 mV to the end of the stretch, one at each of many marks. Over symbols 100 to 200 the
+sampling phase of the releases differs from the reference's by 0.004 UI rms (0.013 UI at most),
+and with Kd = 1.05 V/UI and a transfer gain of 0.33 each mark turns 0.01 UI into 3.5 mV. The
+noise-free model shows no such residue, so its source is either a slow state of the circuit that
+the model leaves out (the slow centre, charge injection that depends on the control) or the
+simulator's tolerances (reltol = 1e-3). The next attempt is to rerun one corner with
+reltol = 1e-4 and compare the phase residue.
