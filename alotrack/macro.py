@@ -29,6 +29,13 @@ COPY_LAUNCH = 0.2e-6   # isolated pulse on the copy of the line
 OPTIONS = "method=trap reltol=1e-3 itl4=100 abstol=1e-10 vntol=1e-5"
 STEPS = (0.2e-9, 0.15e-9)
 
+# With OPTIONS alone the truncation-error control places the VCO edges with 39 to 47 ps rms of
+# period scatter in a forced run (a numerical jitter of 0.1% of the period), which the locked
+# loop turns into 1 to 5 mV of VCTRL difference between two runs of the same stream, against a
+# 0.67 mV band. trtol = 1 brings the scatter below 1 ps for 1.6 times the run time. The runs
+# read against that band use it; readings that average many symbols keep OPTIONS.
+PRECISE = OPTIONS + " trtol=1"
+
 SAVED = ["v(xdut.sae)", "v(xdut.sal)", "v(dpos)", "v(dneg)", "v(xdut.vctrl)",
          "v(vco_out)", "v(copy_rx)", "i(vsupply)"]
 
@@ -83,6 +90,7 @@ class Transient:
     release: float = None      # TEST falls here; None keeps the test mode
     stream: Stream = None
     step: float = STEPS[0]
+    options: str = OPTIONS
     saved: list = field(default_factory=lambda: list(SAVED))
 
 
@@ -113,7 +121,7 @@ def deck(corner, run):
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {level}" for level in corner.levels]
-    lines += [f".options {OPTIONS}",
+    lines += [f".options {run.options}",
               "",
               f"Vsupply vdd 0 {vdd}",
               "",

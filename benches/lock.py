@@ -30,7 +30,8 @@ def main():
         run_stream, before = release.aligned_stream(symbols, release_symbol[name], firsts[name], null, set_phase)
         offsets[name] = (run_stream, before)
         stop = firsts[name] + (length[name] + 2) * line.UI
-        runs.append(Transient(f"final_{name}", stop, [(0.0, settings[name])], macro.RELEASE, run_stream))
+        runs.append(Transient(f"final_{name}", stop, [(0.0, settings[name])], macro.RELEASE, run_stream,
+                              options=macro.PRECISE))
     results = dict(zip(TARGETS, macro.simulate_all(corner, runs, macro.workers())))
 
     readings = {}

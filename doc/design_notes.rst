@@ -159,7 +159,7 @@ seen in schematic simulations at the corner named.
      - With trapezoidal integration the time step collapsed at the bias core's diode node, and
        with gear too at other instants.
      - Compensation capacitance on the bias core nodes, 100 Newton iterations a step, and looser
-       absolute and truncation tolerances (vntol = 10 uV, abstol = 100 pA, trtol = 20).
+       absolute tolerances (vntol = 10 uV, abstol = 100 pA).
    * - bias
      - VREF moved 18.7 mV under the real sampler and transfer charge (54 pF behind 3 kohm).
      - A flipped follower and about 470 pF of MOS decoupling: 1.7 to 1.8 mV.
@@ -196,6 +196,17 @@ seen in schematic simulations at the corner named.
        and its second to symbol 1.
      - Symbol 0 takes the value of symbol 1 when only it is missing; two missing symbols are
        still an error (tests/test_measure.py).
+   * - lock bench
+     - The VCTRL reading never settled (201 symbols at every corner): after symbol 80 each
+       release kept 1 to 5 mV of difference from the reference at the marks, and 0.004 UI rms of
+       sampling phase. VCEN of the releases was within 1 mV of the reference's by then, so the
+       slow centre was not the cause. In a forced run at tt the VCO period scattered by 39 ps rms
+       (47 ps in a hold run) with reltol = 1e-3 and the default trtol of 7, against 0.5 ps with
+       reltol = 1e-4: a numerical jitter of the time-step control, which the loop integrates.
+       A diagnostic lock run at tt with reltol = 1e-4 settled both releases in 75 symbols.
+     - The lock bench's three final runs add trtol = 1, which brings the forced-run scatter to
+       0.7 ps for 1.6 times the run time. The forced points, hold passes and the phase bench,
+       whose readings average over many periods or symbols, keep the faster options.
 
 3 Simulation cost
 =================
@@ -209,50 +220,66 @@ for a 2 us run. With gear and reltol = 1e-4 the macro ran at 89 s per microsecon
 count is the main lever (about 4.5 us per device evaluation); the second sequencer cut went
 from 158 to 106 devices.
 
-The longest process of the lock bench is the reference run, 41.9 us of transient, about 27 min.
-The three final runs of one corner run side by side, after three forced-point runs (1.3 us) and
-three hold passes (1.9 us, repeated once when a held frequency misses 20.20, 19.80 or 20.00 MHz
-by more than 0.02 MHz). The phase bench runs one 20 us release after its own forced points and
-hold pass. The table below gives the wall times of one local run of the whole sign-off on this
-machine (8 cores), in which every bench ran beside the others.
+The longest process of the lock bench is the reference run, 41.9 us of transient. The three
+final runs of one corner run side by side, after three forced-point runs (1.3 us) and three hold
+passes (1.9 us, repeated once when a held frequency misses 20.20, 19.80 or 20.00 MHz by more than
+0.02 MHz). The final runs use trtol = 1 (section 2), which costs 1.6 times the run time of the
+forced runs' options: a 1.3 us forced run at tt took 40 s with the default and 65 s with
+trtol = 1, operating point included. The phase bench runs one 20 us release after its own forced
+points and hold pass, with the default options.
+
+The lock bench was run at the three corners side by side through ``signoff sim`` (10 to 12
+processes on 8 cores): each corner took 43 to 45 min, of which 40 to 42 min were the final runs.
+The table below gives the other benches' wall times from an earlier local run of the whole
+sign-off on this machine (8 cores), in which every bench ran beside the others; that run's lock
+bench still had the default options and took 42 to 44 min a corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Wall time in the sign-off run
+     - Wall time
      - Minutes allowed
    * - lock, each corner
-     - 42 to 44 min
+     - 43 to 45 min (three corners side by side)
      - 90
    * - phase, each corner or mismatch sample
-     - 15 to 27 min
+     - 15 to 27 min (whole sign-off run)
      - 60
    * - testmode, each corner
      - 12.6 to 15.6 min (block runs outside sign-off)
      - 30
    * - ota_settle, ota_loop, transfer, vco_vi_loop, startup
-     - under 3 min together
+     - under 3 min together (whole sign-off run)
      - 30
 
 A whole sign-off run holds three corners of lock (nine processes), three corners and eight
-mismatch samples of phase, three of testmode and the short benches: about 430 core-minutes.
-On 8 cores that fits inside the 120 min CI limit; on a 2-core machine it does not, and the
-eight mismatch samples of phase alone then take about an hour.
+mismatch samples of phase, three of testmode and the short benches: about 500 core-minutes with
+the lock bench's final runs at trtol = 1. On 8 cores that fits inside the 120 min CI limit; on a
+2-core machine it does not, and the eight mismatch samples of phase alone then take about an
+hour.
 
 4 Lock readings
 ===============
 
-The lock figures of the local sign-off run were read again from its stored transients once the
-reading error was fixed, and the lock bench at tt was then rerun whole with the same result. Every
-corner made no decision error after symbol 150, and the sampling
-phase of both releases came within 0.05 UI of the reference's within 15 to 22 symbols. The VCTRL
-reading did not settle into its 0.67 mV band at any corner (201, the stretch length plus one). At
-tt the difference from the reference falls to within about 1 mV by symbol 80 but keeps excursions
-of 1 to 5 mV to the end of the stretch, one at each of many marks. Over symbols 100 to 200 the
-sampling phase of the releases differs from the reference's by 0.004 UI rms (0.013 UI at most),
-and with Kd = 1.05 V/UI and a transfer gain of 0.33 each mark turns 0.01 UI into 3.5 mV. The
-noise-free model shows no such residue, so its source is either a slow state of the circuit that
-the model leaves out (the slow centre, charge injection that depends on the control) or the
-simulator's tolerances (reltol = 1e-3). The next attempt is to rerun one corner with
-reltol = 1e-4 and compare the phase residue.
+The lock figures come from the lock bench run at each corner through ``signoff sim`` with the
+final runs at trtol = 1. Every corner made no decision error after symbol 150. Read against the
+locked reference symbol by symbol, the VCTRL difference of the worse release stays inside its
+band (5% of the forced-control step, 0.67 to 0.70 mV) from symbol 75 at tt, 68 at ss_cold and
+75 at ff_hot, and the sampling phase of both releases comes within 0.05 UI of the reference's
+within 12 to 22 symbols. The noise-free sampled model gives 75 and 79 symbols for the two
+releases at nominal values.
+
+Before the change, the same bench with the default truncation tolerance read 201 (never
+settled) at every corner: the releases followed the reference to within 1 to 5 mV after symbol
+80 and their sampling phase differed from the reference's by 0.004 UI rms over symbols 100 to
+200. Three diagnostic runs at tt told the causes apart. Saving VCEN showed the slow centre of
+each release within 1 mV of the reference's by symbol 80 and within 0.5 mV from symbol 100, so
+it was not the slow state. A forced run showed 39 ps rms of VCO period scatter that only the
+tolerances could make. A lock run with reltol = 1e-4 and tighter absolute tolerances settled
+both releases in 75 symbols, with the phase difference falling to 0.0001 UI rms by symbol 180.
+
+The phase bench keeps the default options because its figure is a mean over 80 symbols. Its
+final run repeated with trtol = 1 read 0.0064 UI at tt and 0.0118 UI at ss_cold, against 0.0057
+UI and 0.0108 UI with the default: the numerical jitter moves the figure by about 0.001 UI,
+against the 0.04 UI limit.

@@ -46,21 +46,22 @@ The pins are listed in the table below.
 ## 2 Results
 
 The figures below come from transistor-level schematic simulations in ngspice: no part of the
-macro is drawn yet, so no figure is from an extracted layout. The lock and phase figures are from
-a local run of the whole sign-off on this commit's circuits (the lock figures were read by the
-lock bench's own code from that run's stored transients, because the run itself stopped on a
-reading error at a release on a symbol boundary, since fixed; the lock bench was then rerun whole
-at tt through `signoff sim` and gave the same figures). The block figures are from the same run. K/Kc is from the sampled-loop model at nominal values.
+macro is drawn yet, so no figure is from an extracted layout. Two runs made them, both on the
+circuits of this commit. The lock figures are from the lock bench run at each corner through
+`signoff sim` once its final runs had the finer time-step control (alotrack design notes, section 2, Design failures); the
+run is named "lock bench runs" below. The other figures are from an earlier local run of the
+whole sign-off on the same circuits ("local sign-off run"). K/Kc is from the sampled-loop model
+at nominal values.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Decision errors after symbol 150 (lock) | 0 | 0 | 0 | 0 | met | local sign-off run, schematic |
-| VCTRL settling, worse release against the reference (symbols) | at most 150 | 201 (not settled) | 201 | 201 | open | local sign-off run, schematic |
-| Sampling-phase settling (symbols) | at most 150 | 22 | 19 | 15 | met | local sign-off run, schematic |
-| Lock time (symbols, worse of VCTRL and phase) | at most 150 | 201 | 201 | 201 | open | local sign-off run, schematic |
-| Power after lock (mW) | at most 2 at tt | 0.46 | 0.32 | 0.71 | met | local sign-off run, schematic |
-| Release phase, set to -0.50 UI by the model (UI) | within 0.02 | -0.503 | -0.502 | -0.501 | met | local sign-off run, schematic |
-| Held frequency of the fast release (MHz) | 20.20 +/- 0.02 | 20.212 | 20.200 | 20.200 | met | local sign-off run, schematic |
+| Decision errors after symbol 150 (lock) | 0 | 0 | 0 | 0 | met | lock bench runs, schematic |
+| VCTRL settling, worse release against the reference (symbols) | at most 150 | 75 | 68 | 75 | met | lock bench runs, schematic |
+| Sampling-phase settling (symbols) | at most 150 | 21 | 19 | 22 | met | lock bench runs, schematic |
+| Lock time (symbols, worse of VCTRL and phase) | at most 150 | 75 | 68 | 75 | met | lock bench runs, schematic |
+| Power after lock (mW) | at most 2 at tt | 0.46 | 0.32 | 0.71 | met | lock bench runs, schematic |
+| Release phase, set to -0.50 UI by the model (UI) | within 0.02 | -0.503 | -0.501 | -0.500 | met | lock bench runs, schematic |
+| Held frequency of the fast release (MHz) | 20.20 +/- 0.02 | 20.212 | 20.200 | 20.200 | met | lock bench runs, schematic |
 | Static sampling-phase error (UI) | at most 0.04 | 0.0057 | 0.0108 | 0.0093 | met | local sign-off run, schematic |
 | Static phase error, 8 fixed-seed mismatch samples at tt (UI) | at most 0.04 | 0.0004 to 0.0135 | | | met | local sign-off run, schematic |
 | OTA settling to 0.2% (ns) | at most 20 | 12.3 | 17.4 | 10.6 | met | local sign-off run, schematic |
@@ -77,13 +78,11 @@ at tt through `signoff sim` and gave the same figures). The block figures are fr
 | Counter RTL bench failures, reset-test unknown outputs | 0, 0 | 0, 0 | | | met | counter benches and flow, RTL and routed gates |
 | Counter flow: route violations, slack slow / fast (ns) | 0, at least 0 | 0, 0.52 / 0.10 | | | met | counter benches and flow, RTL and routed gates |
 
-The VCTRL reading of each release follows the locked reference to within 1 to 5 mV after about
-symbol 80, against a band of 0.67 mV (5% of the 13.3 mV step between the forced controls). The
-noise-free sampled model settles into that band in 75 to 79 symbols. In the transistor runs at tt
-the sampling phase of each release still differs from the reference's by 0.004 UI rms (0.013 UI
-at most) after symbol 100, and every mark turns 0.01 UI into about 3.5 mV of control. Whether
-that residue comes from the slow centre or from the simulator's tolerances has not been found
-yet, so the row is open.
+Each release is read against the locked reference symbol by symbol. The VCTRL difference stays
+inside its 0.67 mV band (5% of the 13.3 mV step between the forced controls at tt) from symbol
+75 at tt and ff_hot and 68 at ss_cold; the noise-free sampled model gives 75 and 79 symbols for
+the two releases at nominal values. Read on a single run, VCTRL never settles into that band,
+because the data pattern moves it by 15 to 47 mV from mark to mark (alotrack architecture, section 4, Loop budget).
 
 ## 3 Sign-off
 
