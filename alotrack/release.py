@@ -6,6 +6,7 @@ import numpy as np
 
 from alotrack import line, macro, measure
 from alotrack.macro import BenchError, Stream, Transient
+from model import loop as model
 
 VCO_HZ = 2 * line.BAUD
 FORCED_POINTS = (0.35, 0.60, 0.85)       # V, brackets the 20 MHz control at every corner
@@ -63,3 +64,13 @@ def aligned_stream(symbols, release_symbol, first_centre, null, phase):
     if first < 0:
         raise BenchError("stream too short ahead of the release")
     return Stream(symbols[first:], shift), before
+
+
+def prepare(corner, targets):
+    """What every release bench does first: the model's stretch and worst release phase, then the
+    forced points and the hold pass at this corner."""
+    nominal, stretch, model_null, _, symbols = model.nominal()
+    set_phase, _ = model.worst_phase(nominal, stretch, model_null)
+    forces, frequencies = forced_points(corner)
+    settings, held, firsts, null = hold_pass(corner, targets, forces, frequencies)
+    return stretch, symbols, set_phase, settings, held, firsts, null

@@ -17,11 +17,7 @@ TARGETS = {"ref": release.VCO_HZ, "fast": release.VCO_HZ * 1.01, "slow": release
 
 def main():
     corner = macro.Corner.from_environment()
-    nominal, stretch, model_null, _, symbols = model.nominal()
-    set_phase, _ = model.worst_phase(nominal, stretch, model_null)
-
-    forces, frequencies = release.forced_points(corner)
-    settings, held, firsts, null = release.hold_pass(corner, TARGETS, forces, frequencies)
+    stretch, symbols, set_phase, settings, held, firsts, null = release.prepare(corner, TARGETS)
 
     release_symbol = {"ref": stretch.start - LEAD, "fast": stretch.start, "slow": stretch.start}
     length = {"ref": STRETCH + LEAD, "fast": STRETCH, "slow": STRETCH}

@@ -6,7 +6,6 @@ import numpy as np
 
 from alotrack import line, macro, measure, release
 from alotrack.macro import Transient
-from model import loop as model
 
 SYMBOLS = 180
 WINDOW = (100, 180)
@@ -15,11 +14,7 @@ TARGETS = {"fast": release.VCO_HZ * 1.01}
 
 def main():
     corner = macro.Corner.from_environment()
-    nominal, stretch, model_null, _, symbols = model.nominal()
-    set_phase, _ = model.worst_phase(nominal, stretch, model_null)
-
-    forces, frequencies = release.forced_points(corner)
-    settings, held, firsts, null = release.hold_pass(corner, TARGETS, forces, frequencies)
+    stretch, symbols, set_phase, settings, held, firsts, null = release.prepare(corner, TARGETS)
     run_stream, before = release.aligned_stream(symbols, stretch.start, firsts["fast"], null, set_phase)
     stop = firsts["fast"] + (SYMBOLS + 2) * line.UI
     run = Transient("final_fast", stop, [(0.0, settings["fast"])], macro.RELEASE, run_stream)
