@@ -199,8 +199,8 @@ seen in schematic simulations at the corner named.
    * - lock bench
      - The VCTRL reading never settled (201 symbols at every corner): after symbol 80 each
        release kept 1 to 5 mV of difference from the reference at the marks, and 0.004 UI rms of
-       sampling phase. VCEN of the releases was within 1 mV of the reference's by then, so the
-       slow centre was not the cause. In a forced run at tt the VCO period scattered by 39 ps rms
+       sampling phase. VCEN of the releases was within 1.2 mV of the reference's from then on,
+       as in the run that settled (below), so the slow centre was not the cause. In a forced run at tt the VCO period scattered by 39 ps rms
        (47 ps in a hold run) with reltol = 1e-3 and the default trtol of 7, against 0.5 ps with
        reltol = 1e-4: a numerical jitter of the time-step control, which the loop integrates.
        A diagnostic lock run at tt with reltol = 1e-4 settled both releases in 75 symbols.
@@ -274,8 +274,8 @@ Before the change, the same bench with the default truncation tolerance read 201
 settled) at every corner: the releases followed the reference to within 1 to 5 mV after symbol
 80 and their sampling phase differed from the reference's by 0.004 UI rms over symbols 100 to
 200. Three diagnostic runs at tt told the causes apart. Saving VCEN showed the slow centre of
-each release within 1 mV of the reference's by symbol 80 and within 0.5 mV from symbol 100, so
-it was not the slow state. A forced run showed 39 ps rms of VCO period scatter that only the
+each release within 1.2 mV of the reference's from symbol 80 on, no further off than in the run
+with tighter tolerances that settled, so it was not the slow state. A forced run showed 39 ps rms of VCO period scatter that only the
 tolerances could make. A lock run with reltol = 1e-4 and tighter absolute tolerances settled
 both releases in 75 symbols, with the phase difference falling to 0.0001 UI rms by symbol 180.
 
