@@ -219,7 +219,11 @@ def simulate_all(corner, runs, workers):
 
 
 def workers():
-    return max(1, min(3, os.cpu_count() or 1))
+    """ngspice processes for one command bench. signoff already runs one bench per core, so a
+    bench's own workers come on top: a third of the cores keeps a whole run of three lock
+    corners beside the other benches near one process per core."""
+    cores = len(os.sched_getaffinity(0))
+    return max(1, min(3, cores // 3))
 
 
 def print_figures(figures):

@@ -69,6 +69,15 @@ def force_for(target, forces, frequencies):
     return float(forces[lower] + slope * (goal - logs[lower]))
 
 
+def gain_at(target, forces, frequencies):
+    """VCO gain df/dV at `target`, from the slope of ln f between the forced points around it."""
+    low = force_for(target, forces, frequencies)
+    high = force_for(target * 1.01, forces, frequencies)
+    if not high != low:
+        raise MeasureError("forced points give no gain")
+    return target * np.log(1.01) / (high - low)
+
+
 # ------------------------------------------------------------------------------
 # Sampling phase
 # ------------------------------------------------------------------------------
@@ -122,6 +131,37 @@ def per_symbol(index, values, count):
         if np.isnan(out[symbol]):
             out[symbol] = out[symbol - 1]
     return out
+
+
+def window_phase(centres, origin, first, last):
+    """Phase of a locked loop over symbols first .. last-1, and what shows that it is locked.
+
+    The frames in the window are counted from the first one, and each frame's phase is read
+    against its own count, so the phase is unwrapped inside the window only: a slip before the
+    window costs nothing, and a drifting VCO shows as a spread and a frequency error. The mean
+    is then folded into -0.5 .. 0.5 UI, so a loop locked half a UI off reads 0.5.
+    """
+    index, phase = symbol_phase(centres, origin)
+    inside = (index >= first) & (index < last)
+    if np.count_nonzero(inside) < 0.9 * (last - first):
+        raise MeasureError("too few frames in the phase window")
+    position = (np.asarray(centres, dtype=float)[inside] - origin) / UI
+    frames = np.arange(len(position))
+    unwrapped = position - (index[inside][0] + frames)
+    period = (position[-1] - position[0]) / frames[-1]
+    return {
+        "mean_ui": float(wrap_ui(np.mean(unwrapped))),
+        "spread_ui": float(np.std(unwrapped)),
+        "frame_faults": slips(index, first, last - first),
+        "frequency_error_pct": float((1.0 / period - 1.0) * 100.0),
+    }
+
+
+def slips(index, first, count):
+    """Symbols first .. first+count-1 that no frame or more than one frame maps to."""
+    index = np.asarray(index, dtype=int)
+    inside = index[(index >= first) & (index < first + count)] - first
+    return int(np.count_nonzero(np.bincount(inside, minlength=count) != 1))
 
 
 def wrap_ui(value):

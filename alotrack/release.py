@@ -2,9 +2,12 @@
 # release.py  forced points, hold and stream alignment of a release
 # ------------------------------------------------------------------------------
 
+import os
+from dataclasses import dataclass
+
 import numpy as np
 
-from alotrack import line, macro, measure
+from alotrack import line, macro, measure, stream
 from alotrack.macro import BenchError, Stream, Transient
 from model import loop as model
 
@@ -16,16 +19,28 @@ HOLD_TOLERANCE = 0.02e6                  # Hz
 HOLD_TRIES = 3
 
 
-def forced_points(corner):
+@dataclass
+class Preparation:
+    start: int                 # stream symbol at release
+    symbols: np.ndarray        # the whole stream
+    phase: float               # release phase set, UI
+    ratio: float               # K/Kc from the forced points
+    settings: dict             # force of each run, V
+    held: dict                 # held frequency of each run, Hz
+    firsts: dict               # first frame centre after release in the hold pass, s
+    null: float                # null of the copy line's pulse, s from launch
+
+
+def forced_points(corner, workers):
     runs = [Transient(f"forced_{value:.2f}", FORCED_SETTLE + FORCED_WINDOW, [(0.0, value)])
             for value in FORCED_POINTS]
-    results = macro.simulate_all(corner, runs, macro.workers())
+    results = macro.simulate_all(corner, runs, workers)
     frequencies = [macro.vco_frequency(vectors, corner.vdd, FORCED_SETTLE, FORCED_SETTLE + FORCED_WINDOW)
                    for vectors in results]
     return list(FORCED_POINTS), frequencies
 
 
-def hold_pass(corner, targets, forces, frequencies):
+def hold_pass(corner, targets, forces, frequencies, workers):
     """Finds each run's force, checks its held frequency, and records its frames at release."""
     forces, frequencies = list(forces), list(frequencies)
     settings = {name: measure.force_for(target, forces, frequencies) for name, target in targets.items()}
@@ -34,7 +49,7 @@ def hold_pass(corner, targets, forces, frequencies):
     for attempt in range(HOLD_TRIES):
         runs = [Transient(f"hold_{name}_{attempt}", macro.RELEASE + 0.3e-6, [(0.0, settings[name])])
                 for name in pending]
-        results = macro.simulate_all(corner, runs, macro.workers())
+        results = macro.simulate_all(corner, runs, workers)
         still = []
         for name, vectors in zip(pending, results):
             frequency = macro.vco_frequency(vectors, corner.vdd, macro.START_US * 1e-6, macro.RELEASE)
@@ -66,11 +81,31 @@ def aligned_stream(symbols, release_symbol, first_centre, null, phase):
     return Stream(symbols[first:], shift), before
 
 
-def prepare(corner, targets):
-    """What every release bench does first: the model's stretch and worst release phase, then the
-    forced points and the hold pass at this corner."""
-    nominal, stretch, model_null, _, symbols = model.nominal()
-    set_phase, _ = model.worst_phase(nominal, stretch, model_null)
-    forces, frequencies = forced_points(corner)
-    settings, held, firsts, null = hold_pass(corner, targets, forces, frequencies)
-    return stretch, symbols, set_phase, settings, held, firsts, null
+def loop_ratio(forces, frequencies):
+    """K/Kc of this corner: the model's capacitors and Kd with the VCO gain of the forced points."""
+    loop, _, _, kd, _ = model.nominal()
+    kvco = measure.gain_at(VCO_HZ, forces, frequencies)
+    return loop.transfer_gain * kd * kvco / line.BAUD / loop.kc
+
+
+def chosen_stretch(ratio):
+    """Stream start and release phase: the model's worst at this K/Kc, or ALOTRACK_STRETCH."""
+    named = os.environ.get("ALOTRACK_STRETCH")
+    if not named:
+        return model.bench_stretch(ratio)
+    try:
+        start, phase = named.split(",")
+        return int(start), float(phase)
+    except ValueError:
+        raise BenchError(f"ALOTRACK_STRETCH must read START,PHASE, not '{named}'") from None
+
+
+def prepare(corner, targets, workers=1):
+    """What every release bench does first: forced points and the corner's K/Kc, the model's
+    worst stretch and release phase there, then the hold pass."""
+    forces, frequencies = forced_points(corner, workers)
+    ratio = loop_ratio(forces, frequencies)
+    start, phase = chosen_stretch(ratio)
+    settings, held, firsts, null = hold_pass(corner, targets, forces, frequencies, workers)
+    return Preparation(start, stream.symbols(model.STREAM_LENGTH), phase, ratio,
+                       settings, held, firsts, null)

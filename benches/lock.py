@@ -17,23 +17,27 @@ TARGETS = {"ref": release.VCO_HZ, "fast": release.VCO_HZ * 1.01, "slow": release
 
 def main():
     corner = macro.Corner.from_environment()
-    stretch, symbols, set_phase, settings, held, firsts, null = release.prepare(corner, TARGETS)
+    prep = release.prepare(corner, TARGETS, macro.workers())
 
-    release_symbol = {"ref": stretch.start - LEAD, "fast": stretch.start, "slow": stretch.start}
+    # The reference is let go at its own lock phase, the null, so that a short lead leaves it
+    # locked; the releases keep the model's worst phase.
+    release_symbol = {"ref": prep.start - LEAD, "fast": prep.start, "slow": prep.start}
+    release_phase = {"ref": 0.0, "fast": prep.phase, "slow": prep.phase}
     length = {"ref": STRETCH + LEAD, "fast": STRETCH, "slow": STRETCH}
     runs, offsets = [], {}
     for name in TARGETS:
-        run_stream, before = release.aligned_stream(symbols, release_symbol[name], firsts[name], null, set_phase)
+        run_stream, before = release.aligned_stream(prep.symbols, release_symbol[name], prep.firsts[name],
+                                                    prep.null, release_phase[name])
         offsets[name] = (run_stream, before)
-        stop = firsts[name] + (length[name] + 2) * line.UI
-        runs.append(Transient(f"final_{name}", stop, [(0.0, settings[name])], macro.RELEASE, run_stream,
-                              options=macro.PRECISE))
+        stop = prep.firsts[name] + (length[name] + 2) * line.UI
+        runs.append(Transient(f"final_{name}", stop, [(0.0, prep.settings[name])], macro.RELEASE,
+                              run_stream, options=macro.PRECISE))
     results = dict(zip(TARGETS, macro.simulate_all(corner, runs, macro.workers())))
 
     readings = {}
     for name, vectors in results.items():
         run_stream, before = offsets[name]
-        origin = run_stream.launch(before) + null
+        origin = run_stream.launch(before) + prep.null
         centres, late = macro.centres(vectors, corner.vdd, macro.RELEASE)
         index, phase = measure.symbol_phase(centres, origin)
         skip = LEAD if name == "ref" else 0
@@ -42,25 +46,27 @@ def main():
             "release_phase": phase[0] + index[0],
             "phase": measure.per_symbol(index - skip, phase, STRETCH),
             "control": measure.sample_at(vectors["time"], macro.vector(vectors, "v(xdut.vctrl)"), times),
-            "index": index,
+            "index": index - skip,
             "decisions": macro.decisions(vectors, corner.vdd, late),
         }
 
     reference = readings["ref"]
-    vctrl, phase, errors, single, single_mean = [], [], 0, [], []
+    transmitted = prep.symbols[prep.start:]
+    vctrl, phase, slips, errors, single, single_mean = [], [], [], 0, [], []
     for name in ("fast", "slow"):
-        band = measure.control_band(settings[name], settings["ref"])
+        band = measure.control_band(prep.settings[name], prep.settings["ref"])
         run = readings[name]
         vctrl_reading, phase_reading = measure.against_reference(
             run["control"], run["phase"], reference["control"], reference["phase"], band)
         vctrl.append(vctrl_reading)
         phase.append(phase_reading)
-        errors += measure.decision_errors(run["index"], run["decisions"],
-                                          symbols[stretch.start:], DECIDE_AFTER, STRETCH - 1)
+        slips.append(measure.slips(run["index"], 0, STRETCH))
+        errors += measure.decision_errors(run["index"], run["decisions"], transmitted,
+                                          DECIDE_AFTER, STRETCH - 1)
         final = np.mean(run["control"][-32:])
         single.append(measure.settle_symbols(run["control"] - final, band))
         single_mean.append(measure.settle_symbols(run["control"] - final, band, window=32))
-    half_band = measure.control_band(settings["fast"], settings["slow"]) / 2
+    half_band = measure.control_band(prep.settings["fast"], prep.settings["slow"]) / 2
     half_control = (readings["fast"]["control"] - readings["slow"]["control"]) / 2
     half_phase = measure.wrap_ui(readings["fast"]["phase"] - readings["slow"]["phase"]) / 2
 
@@ -72,16 +78,21 @@ def main():
         "phase_settle_symbols": measure.worse(*phase),
         "lock_symbols": measure.worse(*vctrl, *phase),
         "power_mw": macro.power_mw(ref_vectors, corner.vdd, stop - 100 * line.UI, stop),
-        "release_phase_set_ui": set_phase,
+        "k_over_kc_forced": prep.ratio,
+        "stream_start": prep.start,
+        "release_phase_set_ui": prep.phase,
         "release_phase_ui": readings["fast"]["release_phase"],
         "release_phase_slow_ui": readings["slow"]["release_phase"],
         "release_phase_ref_ui": readings["ref"]["release_phase"],
-        "held_fast_mhz": held["fast"] / 1e6,
-        "held_slow_mhz": held["slow"] / 1e6,
-        "held_ref_mhz": held["ref"] / 1e6,
-        "force_fast_v": settings["fast"],
-        "force_slow_v": settings["slow"],
-        "force_ref_v": settings["ref"],
+        "slips_fast": slips[0],
+        "slips_slow": slips[1],
+        "slips_ref": measure.slips(reference["index"], 0, STRETCH),
+        "held_fast_mhz": prep.held["fast"] / 1e6,
+        "held_slow_mhz": prep.held["slow"] / 1e6,
+        "held_ref_mhz": prep.held["ref"] / 1e6,
+        "force_fast_v": prep.settings["fast"],
+        "force_slow_v": prep.settings["slow"],
+        "force_ref_v": prep.settings["ref"],
         "vctrl_settle_fast_symbols": vctrl[0],
         "vctrl_settle_slow_symbols": vctrl[1],
         "phase_settle_fast_symbols": phase[0],
@@ -92,7 +103,7 @@ def main():
         "single_mean32_slow_symbols": single_mean[1],
         "halfdiff_vctrl_symbols": measure.settle_symbols(half_control, half_band),
         "halfdiff_phase_symbols": measure.settle_symbols(half_phase, 0.05),
-        "null_ui": null / line.UI,
+        "null_ui": prep.null / line.UI,
     }
     macro.print_figures(figures)
 

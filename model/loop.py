@@ -13,9 +13,9 @@ BAUD_HZ   = line.BAUD
 UI        = line.UI
 VCO_HZ    = 2 * BAUD_HZ
 HOLD_STEP = 0.01          # releases are held 1% fast and 1% slow
-STRETCH   = 200           # symbols read after release
+STRETCH   = 180           # symbols read after release
 DECIDE_AFTER = 150
-REFERENCE_LEAD = 200      # the reference is released this many symbols earlier
+REFERENCE_LEAD = 120      # the reference is released this many symbols earlier
 STREAM_LENGTH = 22000
 
 

@@ -137,6 +137,64 @@ def test_wrap_folds_into_one_ui():
     assert np.allclose(measure.wrap_ui([0.98, -0.98, 0.2]), [-0.02, 0.02, 0.2])
 
 
+def frame_centres(phase, count=180, period=UI, origin=1e-6, slip_at=None, seed=5, scatter=0.01):
+    """Frame centres of a loop at a phase (UI); one symbol skipped at `slip_at` if given."""
+    rng = np.random.default_rng(seed)
+    symbols = np.arange(count + 1)
+    if slip_at is not None:
+        symbols = np.concatenate([symbols[:slip_at], symbols[slip_at + 1:]])
+    return origin + symbols * period + (phase + scatter * rng.standard_normal(len(symbols))) * UI
+
+
+def test_locked_window_reads_its_phase():
+    window = measure.window_phase(frame_centres(0.012), 1e-6, 100, 180)
+    assert window["mean_ui"] == pytest.approx(0.012, abs=0.004)
+    assert window["spread_ui"] == pytest.approx(0.01, abs=0.003)
+    assert window["frame_faults"] == 0
+    assert abs(window["frequency_error_pct"]) < 0.01
+
+
+@pytest.mark.parametrize("phase", [0.03, -0.03])
+def test_window_phase_keeps_its_sign(phase):
+    assert np.sign(measure.window_phase(frame_centres(phase), 1e-6, 100, 180)["mean_ui"]) == np.sign(phase)
+
+
+def test_drifting_loop_fails_the_lock_proof():
+    # 0.4% fast: the phase walks 0.32 UI across the window
+    window = measure.window_phase(frame_centres(0.0, period=UI / 1.004), 1e-6, 100, 180)
+    assert window["frequency_error_pct"] > 0.1
+    assert window["spread_ui"] > 0.05
+
+
+def test_loop_locked_half_a_ui_off_fails():
+    window = measure.window_phase(frame_centres(0.49), 1e-6, 100, 180)
+    assert abs(window["mean_ui"]) > 0.45
+
+
+def test_slip_before_symbol_twenty_passes():
+    window = measure.window_phase(frame_centres(0.012, slip_at=12), 1e-6, 100, 180)
+    assert window["mean_ui"] == pytest.approx(0.012, abs=0.004)
+    assert window["frame_faults"] == 0
+
+
+def test_window_needs_its_frames():
+    with pytest.raises(MeasureError):
+        measure.window_phase(frame_centres(0.0, count=120), 1e-6, 100, 180)
+
+
+def test_slips_count_missing_and_doubled_symbols():
+    assert measure.slips([0, 1, 2, 4, 5, 5, 6], 0, 7) == 2
+    assert measure.slips([-1, 0, 1, 2, 3], 0, 4) == 0
+
+
+def test_vco_gain_from_the_forced_points():
+    law = lambda v: 20e6 * np.exp(0.8 * (v - 0.55))
+    forces = [0.25, 0.55, 0.85]
+    gain = 20e6 * 0.8
+    assert measure.gain_at(20e6, forces, [law(v) for v in forces]) == pytest.approx(gain, rel=1e-3)
+    assert measure.gain_at(20e6, forces[::-1], [law(v) for v in forces[::-1]]) == pytest.approx(gain, rel=1e-3)
+
+
 # ------------------------------------------------------------------------------
 # Decisions
 # ------------------------------------------------------------------------------
