@@ -10,7 +10,7 @@ BUILD   := build
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl lock bench test model transfer signoff pending clean
+.PHONY: all deps rtl lock bench test model model-check transfer signoff pending clean
 
 all: rtl
 
@@ -47,6 +47,19 @@ bench: deps rtl
 
 model: deps
 	$(PYTHON) -m model.loop
+
+# Lock bench at tt on the three worst stretches of the model scan at nominal K/Kc, one after
+# another (hours, outside CI)
+model-check: deps rtl
+	mkdir -p $(BUILD)/model-check
+	$(PYTHON) -m model.loop --check-stretches > $(BUILD)/model-check/stretches.txt
+	status=0; \
+	for stretch in $$(cat $(BUILD)/model-check/stretches.txt); do \
+	    name=$$(echo $$stretch | tr ',' '_'); \
+	    ALOTRACK_STRETCH=$$stretch signoff sim $(CONFIG) lock --corner tt \
+	        > $(BUILD)/model-check/lock_$$name.txt 2>&1 || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
