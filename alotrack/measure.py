@@ -158,10 +158,17 @@ def window_phase(centres, origin, first, last):
 
 
 def slips(index, first, count):
-    """Symbols first .. first+count-1 that no frame or more than one frame maps to."""
+    """Symbols first .. first+count-1 that no frame or more than one frame maps to.
+
+    The first symbol without a frame is no slip when the first frame fell on the symbol before,
+    which a release near -0.5 UI can do.
+    """
     index = np.asarray(index, dtype=int)
     inside = index[(index >= first) & (index < first + count)] - first
-    return int(np.count_nonzero(np.bincount(inside, minlength=count) != 1))
+    wrong = np.bincount(inside, minlength=count) != 1
+    if len(index) and index[0] == first - 1 and not np.any(inside == 0):
+        wrong[0] = False
+    return int(np.count_nonzero(wrong))
 
 
 def wrap_ui(value):

@@ -185,6 +185,8 @@ def test_window_needs_its_frames():
 def test_slips_count_missing_and_doubled_symbols():
     assert measure.slips([0, 1, 2, 4, 5, 5, 6], 0, 7) == 2
     assert measure.slips([-1, 0, 1, 2, 3], 0, 4) == 0
+    assert measure.slips([-1, 1, 2, 3], 0, 4) == 0
+    assert measure.slips([1, 2, 3], 0, 4) == 1
 
 
 def test_vco_gain_from_the_forced_points():
