@@ -14,7 +14,7 @@ import numpy as np
 from alotrack import line, measure, raw
 
 ROOT = Path(__file__).resolve().parent.parent
-NONLEAF = ["cells/integrator.spice", "cells/slicer.spice", "cells/alotrack.spice"]
+NONLEAF = ["cells/slicer.spice", "cells/alotrack.spice"]
 
 START_US   = 0.6       # supply, bias and preset settle with TEST high
 HOLD_US    = 1.0       # hold at the forced control before release

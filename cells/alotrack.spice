@@ -14,10 +14,9 @@ xvco VDD VSS vctrl ib_vco p1 p2 VCO_OUT vco
 xseq VDD VSS p1 p2 DPOS DNEG TEST sae sal bte bteb btl btlb xbb xbbb xef xlf xer xlr
 + cti ctib cts ctsb slck CLKREC sequencer
 
-* samplers and integrator, OUT and FB joined here
-xth VDD VSS RXIN vref te tl sae sal bte bteb btl btlb xbb xbbb track_hold
-xint VDD VSS vref te tl vctrl vctrl xef xlf xer xlr cti ctib cts ctsb TEST VFORCE ib_ota
-+ integrator
+* integrator core, OUT and FB joined here
+xcore VDD VSS RXIN vref vctrl vctrl ib_ota TEST VFORCE sae sal bte bteb btl btlb xbb xbbb
++ xef xlf xer xlr cti ctib cts ctsb core
 
 * ternary slicer
 xslicer VDD VSS RXIN VTHP VTHN slck DPOS DNEG slicer
