@@ -3,7 +3,12 @@ ota_settle  full-scale transfer settling of the integrator core
 * ota_settle.sp  full-scale transfer settling of the integrator core
 * ------------------------------------------------------------------------------
 
-.include cells/integrator.spice
+* case parameters, set again by the analysis for each run
+* level: forced control; mark: +1 or -1; rise: +1 when OUT steps up
+.param level=0.25 mark=1 rise=1
+.param gain=0.25
+.param swing={-0.6*rise*mark}
+.param vearly={0.6 - swing/2} vlate={0.6 + swing/2}
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -16,127 +21,187 @@ xbias  vdd 0 ib_ota ib_vco vref bias
 * Line input and force
 * ------------------------------------------------------------------------------
 
-* E is taken at 0.30 V (299.5 ns) and L at 0.90 V (349.5 ns)
-vrx    rx0    0      pwl(0 0.3 301n 0.3 321n 0.9)
+* E is taken at the start of H1 (199 ns), L at the start of H3 (249 ns)
+vrx    rx0    0      pwl(0 {vearly} 210n {vearly} 220n {vlate})
 rrx    rx0    rxin   450
-vforce vforce 0      0.75
+vfsrc  vfsrc  0      {level}
+rforce vfsrc  vforce 1k
+vtest  test0  0      pwl(0 {vdd} 20n {vdd} 20.2n 0)
+rtest  test0  test   1k
 
 * ------------------------------------------------------------------------------
-* Switch phases
+* VCO phases and slicer decisions
 * ------------------------------------------------------------------------------
 
-* Frames of 100 ns with H1 to H4 starting at 0, 25, 50 and 75 ns and 1 ns
-* gaps. TEST presets OUT, C1, CT and Ccen until 200 ns, and the positive mark
-* is transferred in H3 of the frame at 300 ns. Edges are 80 ps into 100 ohm.
-.param tr=80p
-vsae   sae0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 23.92n 100n)
-vbte   bte0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 24.92n 100n)
-vbteb  bteb0  0      pulse({vdd} 0 75.46n  {tr} {tr} 24.92n 100n)
-vsal   sal0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 73.92n 100n)
-vbtl   btl0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 74.92n 100n)
-vbtlb  btlb0  0      pulse({vdd} 0 75.46n  {tr} {tr} 74.92n 100n)
-vxbb   xbb0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1)
-vxbbb  xbbb0  0      pulse({vdd} 0 351.46n {tr} {tr} 22.92n 1)
-vxef   xef0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1)
-vxlr   xlr0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1)
-vcti   cti0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1)
-vctib  ctib0  0      pulse({vdd} 0 351.46n {tr} {tr} 22.92n 1)
-vcts   cts0   0      pwl(0 {vdd} 200n {vdd} 200.08n 0 375.46n 0 375.54n {vdd}
-+                        399.46n {vdd} 399.54n 0)
-vctsb  ctsb0  0      pwl(0 0 200n 0 200.08n {vdd} 375.46n {vdd} 375.54n 0
-+                        399.46n 0 399.54n {vdd})
-vtest  test0  0      pwl(0 {vdd} 200n {vdd} 200.08n 0)
+* Frames of two 50 ns cycles with 2 ns non-overlap gaps, from phase drivers
+* of about 300 ohm. Frame 2 is the marked one, and its H3 (P1 from 251 ns) is
+* held for 225 ns so that the final value is read from a settled transfer.
+vp1    p1s    0      pwl(0 0 1n 0 1.15n {vdd} 24n {vdd} 24.15n 0
++                        51n 0 51.15n {vdd} 74n {vdd} 74.15n 0
++                        101n 0 101.15n {vdd} 124n {vdd} 124.15n 0
++                        151n 0 151.15n {vdd} 174n {vdd} 174.15n 0
++                        201n 0 201.15n {vdd} 224n {vdd} 224.15n 0
++                        251n 0 251.15n {vdd} 476n {vdd} 476.15n 0
++                        503n 0 503.15n {vdd})
+vp2    p2s    0      pwl(0 0 26n 0 26.15n {vdd} 49n {vdd} 49.15n 0
++                        76n 0 76.15n {vdd} 99n {vdd} 99.15n 0
++                        126n 0 126.15n {vdd} 149n {vdd} 149.15n 0
++                        176n 0 176.15n {vdd} 199n {vdd} 199.15n 0
++                        226n 0 226.15n {vdd} 249n {vdd} 249.15n 0
++                        478n 0 478.15n {vdd} 501n {vdd} 501.15n 0)
+rp1    p1s    p1     300
+rp2    p2s    p2     300
 
-rsae   sae0   sae    100
-rbte   bte0   bte    100
-rbteb  bteb0  bteb   100
-rsal   sal0   sal    100
-rbtl   btl0   btl    100
-rbtlb  btlb0  btlb   100
-rxbb   xbb0   xbb    100
-rxbbb  xbbb0  xbbb   100
-rxef   xef0   xef    100
-rxlr   xlr0   xlr    100
-rcti   cti0   cti    100
-rctib  ctib0  ctib   100
-rcts   cts0   cts    100
-rctsb  ctsb0  ctsb   100
-rtest  test0  test   100
-rxlf   0      xlf    100
-rxer   0      xer    100
+* decision latched at the start of H2 of frame 2
+vdpos  dpos0  0      pwl(0 0 228n 0 228.1n {mark > 0 ? vdd : 0})
+vdneg  dneg0  0      pwl(0 0 228n 0 228.1n {mark < 0 ? vdd : 0})
+rdpos  dpos0  dpos   1k
+rdneg  dneg0  dneg   1k
 
 * ------------------------------------------------------------------------------
-* Integrator core
+* Sequencer and integrator core
 * ------------------------------------------------------------------------------
 
-xth    vdd 0 rxin vref te tl sae sal bte bteb btl btlb xbb xbbb track_hold
-xint   vdd 0 vref te tl out out xef xlf xer xlr cti ctib cts ctsb test vforce
-+      ib_ota integrator
+xseq   vdd 0 p1 p2 dpos dneg test sae sal bte bteb btl btlb xbb xbbb xef xlf xer xlr
++      cti ctib cts ctsb slck clkrec sequencer
+xcore  vdd 0 rxin vref out out ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
++      xef xlf xer xlr cti ctib cts ctsb core
 
-* ------------------------------------------------------------------------------
-* VCO on OUT
-* ------------------------------------------------------------------------------
+* counter starts in H4, so the first P1 is H1
+.ic v(xseq.q1)=0 v(xseq.q1b)={vdd} v(xseq.q2)=0 v(xseq.q2b)={vdd}
 
-xvco   vdd 0 out ib_vco p1 p2 vco_out vco
-
-* estimated wire load on VCTRL
-cvctrl out    0      20f
-* estimated sequencer input on each phase
-cp1    p1     0      220f
-cp2    p2     0      220f
-* estimated pin and counter input
-cvco   vco_out 0     50f
-
-* the plates and VCEN float at the start
+* the early top plate floats at the start
 .option rshunt=1e12
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* VCO on OUT, ring held in one state
+* The V-to-I input is the load that OUT sees. A stopped ring keeps the time
+* step long, and its edges move OUT by far less than the settling band.
+xvco   vdd 0 out ib_vco p1v p2v vco_out vco
+rstop  xvco.r1 0     1k
+
+* estimated wires and inputs
+cvctrl out    0      20f
+cvref  vref   0      30f
+cslck  slck   0      60f
+cclk   clkrec 0      50f
+cvco   vco_out 0     50f
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .control
-save v(out) v(vref) v(xint.sum)
-tran 20p 380n
+save v(out) v(vref) v(xef) v(xlf)
+let settle_worst = -1
+let error_worst = -1
+let out_worst = -1
+let vref_worst = -1
+let settle_pos = -1
+let settle_neg = -1
+let cases = 0
 
-let v_start = -1e30
-let v_final = -1e30
-meas tran v_start find v(out) at=350n
-meas tran v_final find v(out) at=374n
-if v_start < -1e29 | v_final < -1e29
-  echo "Error: output levels could not be measured"
-  quit 1
+* Steps run towards the middle of the control range, so every case stays
+* between 0.25 V and 0.95 V.
+foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
+  foreach mk 1 -1
+    let up = 1
+    if $lv > 0.6
+      let up = -1
+    end
+    alterparam level = $lv
+    alterparam mark = $mk
+    alterparam rise = $&up
+    reset
+    tran 0.2n 480n
+
+    * transfer start on the flipping switch of the mark
+    let t_on = -1e30
+    if $mk > 0
+      meas tran t_on when v(xef)=0.6 rise=1 from=240n
+    else
+      meas tran t_on when v(xlf)=0.6 rise=1 from=240n
+    end
+    * OUT against VREF, whose own recovery is not the amplifier's
+    let v_start = -1e30
+    let v_final = -1e30
+    let r_start = -1e30
+    let r_final = -1e30
+    meas tran v_start find v(out) at=248n
+    meas tran v_final find v(out) at=470n
+    meas tran r_start find v(vref) at=248n
+    meas tran r_final find v(vref) at=470n
+    if t_on < -1e29 | v_start < -1e29 | v_final < -1e29 | r_start < -1e29 | r_final < -1e29
+      echo "Error: transfer at level $lv, mark $mk could not be measured"
+      quit 1
+    end
+    if t_on > 270n
+      echo "Error: transfer at level $lv, mark $mk started late"
+      quit 1
+    end
+
+    * step against (Cu/2)(VL - VE)/(C1 + CT)
+    let step = (v_final - r_final) - (v_start - r_start)
+    let expected = 0.25*0.6*up
+    let error_pct = 100*abs(step/expected - 1)
+    if error_pct > 5
+      echo "Error: step at level $lv, mark $mk is $&step V, expected $&expected V"
+      quit 1
+    end
+
+    let band = 0.002*abs(step)
+    let deviation = abs(v(out) - v(vref) - v_final + r_final)
+    let t_settled = -1e30
+    meas tran t_settled when deviation=band cross=last from=$&t_on to=470n
+    let deviation_out = abs(v(out) - v_final)
+    let t_out = -1e30
+    meas tran t_out when deviation_out=band cross=last from=$&t_on to=470n
+    let vref_dev = -1e30
+    let vref_dev_low = -1e30
+    meas tran vref_dev max v(vref) from=$&t_on to=470n
+    meas tran vref_dev_low min v(vref) from=$&t_on to=470n
+    if t_settled < -1e29 | t_out < -1e29 | vref_dev < -1e29 | vref_dev_low < -1e29
+      echo "Error: settling at level $lv, mark $mk could not be measured"
+      quit 1
+    end
+    let settle = (t_settled - t_on)*1e9
+    let settle_out = (t_out - t_on)*1e9
+    let vref_move = 1e3*(vref_dev - vref_dev_low)
+    echo "case level $lv mark $mk: settle $&settle ns, OUT alone $&settle_out ns, step $&step V"
+
+    let settle_worst = max(settle_worst, settle)
+    let error_worst = max(error_worst, error_pct)
+    let out_worst = max(out_worst, settle_out)
+    let vref_worst = max(vref_worst, vref_move)
+    if $mk > 0
+      let settle_pos = max(settle_pos, settle)
+    else
+      let settle_neg = max(settle_neg, settle)
+    end
+    let cases = cases + 1
+    destroy all
+  end
 end
 
-let step = v_final - v_start
-let band = 0.002*abs(step)
-let error = abs(v(out) - v_final)
-let t_settled = -1e30
-meas tran t_settled when error=band cross=last from=351.5n to=374n
-if t_settled < -1e29
-  echo "Error: settling time could not be measured"
+if cases < 16
+  echo "Error: only $&cases of 16 transfers ran"
   quit 1
 end
-
-* VREF from just before the L channel tracks the ramp to the next sampling
-let v_ref0 = -1e30
-let v_ref_max = -1e30
-let v_ref_min = -1e30
-meas tran v_ref0 find v(vref) at=300n
-meas tran v_ref_max max v(vref) from=300n to=380n
-meas tran v_ref_min min v(vref) from=300n to=380n
-if v_ref0 < -1e29 | v_ref_max < -1e29 | v_ref_min < -1e29
-  echo "Error: VREF could not be measured"
-  quit 1
-end
-
-let settle_ns = (t_settled - 351.5n)*1e9
-let step_mv = step*1e3
-let vref_v = v_ref0
-let vref_dev_mv = max(v_ref_max - v_ref0, v_ref0 - v_ref_min)*1e3
+let settle_ns = settle_worst
+let settle_pos_ns = settle_pos
+let settle_neg_ns = settle_neg
+let step_error_pct = error_worst
+let settle_out_ns = out_worst
+let vref_move_mv = vref_worst
 echo "settle_ns = $&settle_ns"
-echo "step_mv = $&step_mv"
-echo "vref_v = $&vref_v"
-echo "vref_dev_mv = $&vref_dev_mv"
+echo "settle_pos_ns = $&settle_pos_ns"
+echo "settle_neg_ns = $&settle_neg_ns"
+echo "step_error_pct = $&step_error_pct"
+echo "settle_out_ns = $&settle_out_ns"
+echo "vref_move_mv = $&vref_move_mv"
 .endc
 
 .end

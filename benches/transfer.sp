@@ -3,141 +3,130 @@ transfer  integrator output step per mark with equal samples
 * transfer.sp  integrator output step per mark with equal samples
 * ------------------------------------------------------------------------------
 
-.include cells/integrator.spice
+* case parameters, set again by the analysis for each run
+* level: forced control; line: input level; mark: +1 or -1
+.param level=0.25 line=0.87 mark=1
 
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
 
 vdd    vdd    0      {vdd}
-
 xbias  vdd 0 ib_ota ib_vco vref bias
 
 * ------------------------------------------------------------------------------
 * Line input and force
 * ------------------------------------------------------------------------------
 
-* 0.87 V for the first two cases, 0.33 V for the last two
-vrx    rx0    0      pwl(0 0.87 1000n 0.87 1020n 0.33)
+vrx    rx0    0      {line}
 rrx    rx0    rxin   450
-vforce vforce 0      0.6
+vfsrc  vfsrc  0      {level}
+rforce vfsrc  vforce 1k
+vtest  test0  0      pwl(0 {vdd} 20n {vdd} 20.2n 0)
+rtest  test0  test   1k
 
 * ------------------------------------------------------------------------------
-* Switch phases
+* VCO phases and slicer decisions
 * ------------------------------------------------------------------------------
 
-* Four cases of 500 ns: preset by TEST until 200 ns, then one mark in H3 of
-* the frame at 300 ns, positive in cases 0 and 2 and negative in 1 and 3.
-* Frames are 100 ns with 1 ns gaps, edges are 80 ps into 100 ohm.
-.param tr=80p
-vsae   sae0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 23.92n 100n)
-vbte   bte0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 24.92n 100n)
-vbteb  bteb0  0      pulse({vdd} 0 75.46n  {tr} {tr} 24.92n 100n)
-vsal   sal0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 73.92n 100n)
-vbtl   btl0   0      pulse(0 {vdd} 75.46n  {tr} {tr} 74.92n 100n)
-vbtlb  btlb0  0      pulse({vdd} 0 75.46n  {tr} {tr} 74.92n 100n)
-vxbb   xbb0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 500n)
-vxbbb  xbbb0  0      pulse({vdd} 0 351.46n {tr} {tr} 22.92n 500n)
-vcti   cti0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 500n)
-vctib  ctib0  0      pulse({vdd} 0 351.46n {tr} {tr} 22.92n 500n)
-vxef   xef0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1000n)
-vxlr   xlr0   0      pulse(0 {vdd} 351.46n {tr} {tr} 22.92n 1000n)
-vxlf   xlf0   0      pulse(0 {vdd} 851.46n {tr} {tr} 22.92n 1000n)
-vxer   xer0   0      pulse(0 {vdd} 851.46n {tr} {tr} 22.92n 1000n)
-vtest  test0  0      pulse({vdd} 0 199.96n {tr} {tr} 299.92n 500n)
-vcts   cts0   0      pwl(0 {vdd} 199.96n {vdd} 200.04n 0 375.46n 0 375.54n {vdd}
-+                        399.46n {vdd} 399.54n 0 499.96n 0 500.04n {vdd}
-+                        699.96n {vdd} 700.04n 0 875.46n 0 875.54n {vdd}
-+                        899.46n {vdd} 899.54n 0 999.96n 0 1000.04n {vdd}
-+                        1199.96n {vdd} 1200.04n 0 1375.46n 0 1375.54n {vdd}
-+                        1399.46n {vdd} 1399.54n 0 1499.96n 0 1500.04n {vdd}
-+                        1699.96n {vdd} 1700.04n 0 1875.46n 0 1875.54n {vdd}
-+                        1899.46n {vdd} 1899.54n 0)
-vctsb  ctsb0  0      pwl(0 0 199.96n 0 200.04n {vdd} 375.46n {vdd} 375.54n 0
-+                        399.46n 0 399.54n {vdd} 499.96n {vdd} 500.04n 0
-+                        699.96n 0 700.04n {vdd} 875.46n {vdd} 875.54n 0
-+                        899.46n 0 899.54n {vdd} 999.96n {vdd} 1000.04n 0
-+                        1199.96n 0 1200.04n {vdd} 1375.46n {vdd} 1375.54n 0
-+                        1399.46n 0 1399.54n {vdd} 1499.96n {vdd} 1500.04n 0
-+                        1699.96n 0 1700.04n {vdd} 1875.46n {vdd} 1875.54n 0
-+                        1899.46n 0 1899.54n {vdd})
+* Frames of two 50 ns cycles with 2 ns non-overlap gaps, from phase drivers
+* of about 300 ohm. Frame 2 (200 to 300 ns) is the marked one.
+vp1    p1s    0      pulse(0 {vdd} 1n  0.15n 0.15n 23n 50n)
+vp2    p2s    0      pulse(0 {vdd} 26n 0.15n 0.15n 23n 50n)
+rp1    p1s    p1     300
+rp2    p2s    p2     300
 
-rsae   sae0   sae    100
-rbte   bte0   bte    100
-rbteb  bteb0  bteb   100
-rsal   sal0   sal    100
-rbtl   btl0   btl    100
-rbtlb  btlb0  btlb   100
-rxbb   xbb0   xbb    100
-rxbbb  xbbb0  xbbb   100
-rcti   cti0   cti    100
-rctib  ctib0  ctib   100
-rxef   xef0   xef    100
-rxlr   xlr0   xlr    100
-rxlf   xlf0   xlf    100
-rxer   xer0   xer    100
-rtest  test0  test   100
-rcts   cts0   cts    100
-rctsb  ctsb0  ctsb   100
+* decision latched at the start of H2 of frame 2, cleared in H2 of frame 3
+vdpos  dpos0  0      pwl(0 0 228n 0 228.1n {mark > 0 ? vdd : 0} 328n {mark > 0 ? vdd : 0}
++                        328.1n 0)
+vdneg  dneg0  0      pwl(0 0 228n 0 228.1n {mark < 0 ? vdd : 0} 328n {mark < 0 ? vdd : 0}
++                        328.1n 0)
+rdpos  dpos0  dpos   1k
+rdneg  dneg0  dneg   1k
 
 * ------------------------------------------------------------------------------
-* Integrator core
+* Sequencer and integrator core
 * ------------------------------------------------------------------------------
 
-xth    vdd 0 rxin vref te tl sae sal bte bteb btl btlb xbb xbbb track_hold
-xint   vdd 0 vref te tl out out xef xlf xer xlr cti ctib cts ctsb test vforce
-+      ib_ota integrator
+xseq   vdd 0 p1 p2 dpos dneg test sae sal bte bteb btl btlb xbb xbbb xef xlf xer xlr
++      cti ctib cts ctsb slck clkrec sequencer
+xcore  vdd 0 rxin vref out out ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
++      xef xlf xer xlr cti ctib cts ctsb core
 
-* ------------------------------------------------------------------------------
-* VCO on OUT
-* ------------------------------------------------------------------------------
+* counter starts in H4, so the first P1 is H1
+.ic v(xseq.q1)=0 v(xseq.q1b)={vdd} v(xseq.q2)=0 v(xseq.q2b)={vdd}
 
-xvco   vdd 0 out ib_vco p1 p2 vco_out vco
-
-* estimated wire load on VCTRL
-cvctrl out    0      20f
-* estimated sequencer input on each phase
-cp1    p1     0      220f
-cp2    p2     0      220f
-* estimated pin and counter input
-cvco   vco_out 0     50f
-
-* the plates float at the start
+* the early top plate floats at the start
 .option rshunt=1e12
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* VCO on OUT, ring held in one state
+xvco   vdd 0 out ib_vco p1v p2v vco_out vco
+rstop  xvco.r1 0     1k
+
+* estimated wires and inputs
+cvctrl out    0      20f
+cvref  vref   0      30f
+cslck  slck   0      60f
+cclk   clkrec 0      50f
+cvco   vco_out 0     50f
 
 * ------------------------------------------------------------------------------
 * Analysis
 * ------------------------------------------------------------------------------
 
 .control
-save v(out)
-tran 50p 1950n
+save v(out) v(vref)
+let worst = vector(4)*0
+let cases = 0
 
-* OUT 2 ns before the mark and one frame later
-let before = vector(4)
-let after = vector(4)
-let k = 0
-while k < 4
-  let t_before = 500n*k + 349n
-  let t_after = 500n*k + 449n
-  let v_before = -1e30
-  let v_after = -1e30
-  meas tran v_before find v(out) at=$&t_before
-  meas tran v_after find v(out) at=$&t_after
-  if v_before < -1e29 | v_after < -1e29
-    echo "Error: output level of case $&k could not be measured"
-    quit 1
+* OUT against VREF, 2 ns before the transfer and one frame later, so the
+* step holds the switch charge of H3 and H4 and not the slow VREF wander.
+foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
+  let k = 0
+  foreach rx 0.87 0.33
+    foreach mk 1 -1
+      alterparam level = $lv
+      alterparam line = $rx
+      alterparam mark = $mk
+      reset
+      tran 0.2n 352n
+
+      let v_before = -1e30
+      let v_after = -1e30
+      let r_before = -1e30
+      let r_after = -1e30
+      meas tran v_before find v(out) at=248n
+      meas tran v_after find v(out) at=348n
+      meas tran r_before find v(vref) at=248n
+      meas tran r_after find v(vref) at=348n
+      if v_before < -1e29 | v_after < -1e29 | r_before < -1e29 | r_after < -1e29
+        echo "Error: output level at $lv, line $rx, mark $mk could not be measured"
+        quit 1
+      end
+      let step = 1e3*((v_after - r_after) - (v_before - r_before))
+      echo "case level $lv line $rx mark $mk: step $&step mV"
+      if abs(step) > abs(worst[k])
+        let worst[k] = step
+      end
+      destroy all
+      let k = k + 1
+      let cases = cases + 1
+    end
   end
-  let before[k] = v_before
-  let after[k] = v_after
-  let k = k + 1
 end
 
-let step_mv = (after - before)*1e3
-let step_pos_0v87_mv = step_mv[0]
-let step_neg_0v87_mv = step_mv[1]
-let step_pos_0v33_mv = step_mv[2]
-let step_neg_0v33_mv = step_mv[3]
+if cases < 32
+  echo "Error: only $&cases of 32 transfers ran"
+  quit 1
+end
+let step_pos_0v87_mv = worst[0]
+let step_neg_0v87_mv = worst[1]
+let step_pos_0v33_mv = worst[2]
+let step_neg_0v33_mv = worst[3]
 echo "step_pos_0v87_mv = $&step_pos_0v87_mv"
 echo "step_neg_0v87_mv = $&step_neg_0v87_mv"
 echo "step_pos_0v33_mv = $&step_pos_0v33_mv"

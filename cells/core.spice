@@ -21,11 +21,19 @@ xsae   TE    SAE   VREF  VSS  sg13_lv_nmos w=4u   l=0.13u  $ 4u: VREF is low, NM
 * bottom-plate switch
 * Both halves are near threshold at mid-rail at ss_cold, where the pair is
 * still about 1.5 kohm, enough for 9 tau in H4. The joined bottom plates
-* float in the transfer, so the half-size dummies take back the channel charge.
+* float in the transfer, and half of any charge left on them reaches SUM,
+* so half-size dummies take back the channel charge. Their gates come from
+* local inverters: BTEB rises about 0.3 ns before BTE falls, and a dummy
+* driven by the complement would fill its channel from RXIN while the
+* switch is still on (about 7 mV per mark at 0.33 V).
 xbten  BE    BTE   RXIN  VSS  sg13_lv_nmos w=16u  l=0.13u  $ 16u: track at ss_cold
 xbtep  BE    BTEB  RXIN  VDD  sg13_lv_pmos w=32u  l=0.13u  $ 32u: track at ss_cold
-xbtend BE    BTEB  BE    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbten
-xbtepd BE    BTE   BE    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtep
+xbtend BE    BTED  BE    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbten
+xbtepd BE    BTEBD BE    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtep
+xbedn  BTED  BTE   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 15 fF, edge is not timed
+xbedp  BTED  BTE   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 15 fF, edge is not timed
+xbebdn BTEBD BTEB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 30 fF, edge is not timed
+xbebdp BTEBD BTEB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 30 fF, edge is not timed
 
 * ------------------------------------------------------------------------------
 * Late channel
@@ -43,20 +51,37 @@ xsal   TL    SAL   VREF  VSS  sg13_lv_nmos w=4u   l=0.13u  $ mirror of xsae
 * bottom-plate switch
 xbtln  BL    BTL   RXIN  VSS  sg13_lv_nmos w=16u  l=0.13u  $ mirror of xbten
 xbtlp  BL    BTLB  RXIN  VDD  sg13_lv_pmos w=32u  l=0.13u  $ mirror of xbtep
-xbtlnd BL    BTLB  BL    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbtln
-xbtlpd BL    BTL   BL    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtlp
+xbtlnd BL    BTLD  BL    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbtln
+xbtlpd BL    BTLBD BL    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtlp
+xbldn  BTLD  BTL   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xbedn
+xbldp  BTLD  BTL   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xbedp
+xblbdn BTLBD BTLB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xbebdn
+xblbdp BTLBD BTLB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xbebdp
 
 * ------------------------------------------------------------------------------
 * Bottom-plate join
 * ------------------------------------------------------------------------------
 
 * dummies on both plates, half size
-xxbbn  BE    XBB   BL    VSS  sg13_lv_nmos w=32u  l=0.13u  $ 32u: transfer at ss_cold
-xxbbp  BE    XBBB  BL    VDD  sg13_lv_pmos w=64u  l=0.13u  $ 64u: transfer at ss_cold
-xxbend BE    XBBB  BE    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
-xxbepd BE    XBB   BE    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
-xxblnd BL    XBBB  BL    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
-xxblpd BL    XBB   BL    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
+xxbbn  BE    XBBD  BL    VSS  sg13_lv_nmos w=32u  l=0.13u  $ 32u: transfer at ss_cold
+xxbbp  BE    XBBBD BL    VDD  sg13_lv_pmos w=64u  l=0.13u  $ 64u: transfer at ss_cold
+xxbend BE    XBBBD BE    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
+xxbepd BE    XBBD  BE    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
+xxblnd BL    XBBBD BL    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
+xxblpd BL    XBBD  BL    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
+
+* join opened late
+* Charge left on the joined plates while a top plate is still on SUM passes
+* through Cu into C1. XBB can reach the pins 150 ps ahead of XEF, so the
+* long first stage holds the join on for about 0.4 ns more.
+xxbin  XBBN  XBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.5u   $ long: 0.4 ns delay
+xxbip  XBBN  XBB   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u   $ long: 0.4 ns delay
+xxbdn  XBBD  XBBN  VSS   VSS  sg13_lv_nmos w=4u   l=0.13u  $ 170 fF of join gates
+xxbdp  XBBD  XBBN  VDD   VDD  sg13_lv_pmos w=8u   l=0.13u  $ 170 fF of join gates
+xxbbin XBBBN XBBB  VSS   VSS  sg13_lv_nmos w=1u   l=0.5u   $ long: 0.4 ns delay
+xxbbip XBBBN XBBB  VDD   VDD  sg13_lv_pmos w=2u   l=0.5u   $ long: 0.4 ns delay
+xxbbdn XBBBD XBBBN VSS   VSS  sg13_lv_nmos w=4u   l=0.13u  $ 170 fF of join gates
+xxbbdp XBBBD XBBBN VDD   VDD  sg13_lv_pmos w=8u   l=0.13u  $ 170 fF of join gates
 
 * ------------------------------------------------------------------------------
 * Transfer switches
@@ -65,8 +90,21 @@ xxblpd BL    XBB   BL    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
 * Two fingers with the shared drain on SUM halve its junction.
 xsef   SUM   XEF   TE    VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ 6u: transfer at ss_cold
 xslf   SUM   XLF   TL    VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ mirror of xsef
-xser   TE    XER   VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ 6u: transfer at ss_cold
-xslr   TL    XLR   VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ mirror of xser
+xser   TE    XERD  VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ 6u: transfer at ss_cold
+xslr   TL    XLRD  VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ mirror of xser
+
+* VREF side two gates late
+* Charge that xser or xslr leaves on a floating top plate while the other
+* plate is still on SUM would pass through both Cu into C1, so the VREF-side
+* switches open after the SUM side.
+xerin  XERN  XER   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ one 6 fF gate
+xerip  XERN  XER   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ one 6 fF gate
+xerdn  XERD  XERN  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 12 fF gate
+xerdp  XERD  XERN  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 12 fF gate
+xlrin  XLRN  XLR   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xerin
+xlrip  XLRN  XLR   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xerip
+xlrdn  XLRD  XLRN  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xerdn
+xlrdp  XLRD  XLRN  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xerdp
 
 * SUM dummies of the flipping switches
 * Their gates come from local inverters, so each dummy turns on one gate
@@ -146,14 +184,25 @@ xct6   CTB   CTA   cap_cmim w=12.86u l=12.86u
 * across C1
 * The PMOS well sits on FB, which CTA never strays far from, because with
 * the well on VDD the body effect leaves the gate nearly off around 0.6 V at
-* ss_cold. Half-size dummies take back the channel charge that would
-* otherwise land on C1 at every mark.
-xctin  CTA   CTI   FB    VSS  sg13_lv_nmos w=8u   l=0.13u            $ 8u: transfer at ss_cold
-xctip  CTA   CTIB  FB    FB   sg13_lv_pmos w=16u  l=0.13u            $ 16u: transfer at ss_cold
+* ss_cold. The SUM side opens first and the FB side two gates later, so the
+* FB-side charge stays on the floating CT and not on C1. The SUM dummy is
+* driven one gate after its switch has opened.
+xctin  CTA   CTID  FB    VSS  sg13_lv_nmos w=8u   l=0.13u            $ 8u: transfer at ss_cold
+xctip  CTA   CTIBD FB    FB   sg13_lv_pmos w=16u  l=0.13u            $ 16u: transfer at ss_cold
 xctb   SUM   CTI   CTB   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2       $ 4u: near VREF, NMOS alone
-xctind CTA   CTIB  CTA   VSS  sg13_lv_nmos w=4u   l=0.13u            $ half of xctin
-xctipd CTA   CTI   CTA   FB   sg13_lv_pmos w=8u   l=0.13u            $ half of xctip
-xctbd  SUM   CTIB  SUM   VSS  sg13_lv_nmos w=2u   l=0.13u            $ half of xctb
+xctind CTA   CTIBD CTA   VSS  sg13_lv_nmos w=4u   l=0.13u            $ half of xctin
+xctipd CTA   CTID  CTA   FB   sg13_lv_pmos w=8u   l=0.13u            $ half of xctip
+xctbd  SUM   CTIN  SUM   VSS  sg13_lv_nmos w=2u   l=0.13u            $ half of xctb
+
+* local delays of the CT phases
+xctinn CTIN  CTI   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u            $ 10 fF
+xctinp CTIN  CTI   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u            $ 10 fF
+xctidn CTID  CTIN  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u            $ 30 fF
+xctidp CTID  CTIN  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u            $ 30 fF
+xctbnn CTIBN CTIB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u            $ one gate
+xctbnp CTIBN CTIB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u            $ one gate
+xctbdn CTIBD CTIBN VSS   VSS  sg13_lv_nmos w=1u   l=0.13u            $ 45 fF
+xctbdp CTIBD CTIBN VDD   VDD  sg13_lv_pmos w=2u   l=0.13u            $ 45 fF
 
 * ------------------------------------------------------------------------------
 * Slow centre
@@ -163,12 +212,12 @@ xctbd  SUM   CTIB  SUM   VSS  sg13_lv_nmos w=2u   l=0.13u            $ half of x
 * Small switches keep their charge on VCEN low. CTA floats with CTB when they
 * open, so charge left on CTA does not reach C1. The dummies sit where the
 * charge does count, on VCEN and on the floating CTB.
-xcsn   CTA   CTS   VCEN  VSS  sg13_lv_nmos w=2u   l=0.13u            $ 2u: H4 share at ss_cold
-xcsp   CTA   CTSB  VCEN  VCEN sg13_lv_pmos w=4u   l=0.13u            $ 4u: H4 share at ss_cold
-xcsb   CTB   CTS   VREF  VSS  sg13_lv_nmos w=1u   l=0.13u            $ 1u: H4 share at ss_cold
-xcsnd  VCEN  CTSB  VCEN  VSS  sg13_lv_nmos w=1u   l=0.13u            $ half of xcsn
-xcspd  VCEN  CTS   VCEN  VCEN sg13_lv_pmos w=2u   l=0.13u            $ half of xcsp
-xcsbd  CTB   CTSB  CTB   VSS  sg13_lv_nmos w=0.5u l=0.13u            $ half of xcsb
+xcsn   CTA   CTS   VCEN  VSS  sg13_lv_nmos w=3u   l=0.13u            $ 3u: 4 tau of H4 share at ss_cold
+xcsp   CTA   CTSB  VCEN  VCEN sg13_lv_pmos w=6u   l=0.13u            $ 6u: 4 tau of H4 share at ss_cold
+xcsb   CTB   CTS   VREF  VSS  sg13_lv_nmos w=1.5u l=0.13u            $ 1.5u: 4 tau of H4 share at ss_cold
+xcsnd  VCEN  CTSB  VCEN  VSS  sg13_lv_nmos w=1.5u l=0.13u             $ half of xcsn
+xcspd  VCEN  CTS   VCEN  VCEN sg13_lv_pmos w=3u   l=0.13u            $ half of xcsp
+xcsbd  CTB   CTSB  CTB   VSS  sg13_lv_nmos w=0.75u l=0.13u            $ half of xcsb
 
 * Ccen, 12 pF as four 3 pF units
 * MIM and not MOS: an NMOS gate at 0.6 V leaks about 5 nA/pF at ff_hot,
@@ -206,14 +255,14 @@ xi8p   T8    T7    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: rel
 xhold  SUM   T2    VREF  VSS  sg13_lv_nmos w=0.5u l=0.13u            $ min: static hold, light SUM
 
 * OUT to VFORCE
-xfon   OUT   T8    VFORCE VSS sg13_lv_nmos w=4u   l=0.13u            $ 4u: force at low OUT
-xfop   OUT   T7    VFORCE VDD sg13_lv_pmos w=8u   l=0.13u            $ 8u: force at high OUT
+xfon   OUT   T8    VFORCE VSS sg13_lv_nmos w=8u   l=0.13u            $ 8u: 2 kohm at ss_cold
+xfop   OUT   T7    VFORCE VDD sg13_lv_pmos w=16u  l=0.13u            $ 16u: 2 kohm at ss_cold
 
 * VCEN to OUT
 * VCEN is forced from OUT and not from VFORCE, so outside test mode this
 * switch sees only the millivolts between OUT and VCEN, with the NMOS gate
 * well below its source and the PMOS well on VCEN.
-xfcn   VCEN  T8    OUT   VSS  sg13_lv_nmos w=4u   l=0.13u            $ 4u: preset of 12 pF
-xfcp   VCEN  T7    OUT   VCEN sg13_lv_pmos w=8u   l=0.13u            $ 8u: preset of 12 pF
+xfcn   VCEN  T8    OUT   VSS  sg13_lv_nmos w=4u   l=0.13u            $ 4u: 2.2 kohm at ss_cold
+xfcp   VCEN  T7    OUT   VCEN sg13_lv_pmos w=8u   l=0.13u            $ 8u: 2.2 kohm at ss_cold
 
 .ends core
