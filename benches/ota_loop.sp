@@ -3,7 +3,7 @@ ota_loop  integrator loop gain in the transfer phase
 * ota_loop.sp  integrator loop gain in the transfer phase
 * ------------------------------------------------------------------------------
 
-.include cells/integrator.spice
+.param level=0.6 shift=0.2
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -39,15 +39,15 @@ rtest  low    test   100
 
 vrx    rx0    0      0.6
 rrx    rx0    rxin   450
-vforce vforce 0      0.6
+vfsrc  vfsrc  0      {level}
+rforce vfsrc  vforce 1k
 
 * ------------------------------------------------------------------------------
 * Integrator core
 * ------------------------------------------------------------------------------
 
-xth    vdd 0 rxin vref te tl sae sal bte bteb btl btlb xbb xbbb track_hold
-xint   vdd 0 vref te tl out fb xef xlf xer xlr cti ctib cts ctsb test vforce
-+      ib_ota integrator
+xcore  vdd 0 rxin vref out fb ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
++      xef xlf xer xlr cti ctib cts ctsb core
 
 * ------------------------------------------------------------------------------
 * VCO on OUT
@@ -77,11 +77,10 @@ iprobe 0      out    dc 0 ac 0
 
 * The transfer leaves the summing node and the joined bottom plates with no
 * DC path. Huge inductors give them one and are open above a few hertz: OUT
-* follows the summing node 0.2 V up, near 0.6 V, and the plates sit at the
-* line common mode.
-vshift out    shift  0.2
-lserve shift  te     1e12
-lplate rx0    xth.be 1e12
+* sits SHIFT above the summing node, and the plates at the line common mode.
+vshift out    shifted {shift}
+lserve shifted xcore.te 1e12
+lplate rx0    xcore.be 1e12
 
 * VCEN is left floating by open switches in this phase
 .option rshunt=1e12
@@ -91,36 +90,77 @@ lplate rx0    xth.be 1e12
 * ------------------------------------------------------------------------------
 
 .control
-alter vprobe acmag=1
-alter iprobe acmag=0
-ac dec 40 10 10g
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 10 10g
+let pm_worst = 1000
+let gain_worst = 1000
+let ugf_low = 1e30
+let ugf_high = -1
+let cases = 0
+let offset = 0
+let out_level = 0
+let voltage_out = 0
+let voltage_probe = 0
 
-let loop = -1/(1 - 1/(2*(ac1.i(vprobe)*v(out) - ac1.v(out)*i(vprobe)) + ac1.v(out) + i(vprobe)))
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
+* OUT at each level, SHIFT from the summing node found in a first pass
+foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
+  alterparam level = $lv
+  alterparam shift = 0.2
+  reset
+  op
+  let offset = $lv - v(xcore.sum)
+  let out_level = v(out)
+  alterparam shift = $&offset
+  reset
+  op
+  let out_level = v(out)
 
-* Switch leakage at ff_hot rolls the gain off below about 1 kHz, so the
-* plateau is read as the maximum between 100 Hz and 100 kHz.
-let gain_db = -1e30
-let ugf = -1e30
-let phase_deg = -1e30
-meas ac gain_db max loop_db from=100 to=1e5
-meas ac ugf when loop_db=0
-meas ac phase_deg find loop_deg when loop_db=0
-if gain_db < -1e29 | ugf < -1e29 | phase_deg < -1e29
-  echo "Error: loop gain figures could not be measured"
-  quit 1
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+  ac dec 40 10 10g
+  let voltage_out = v(out)
+  let voltage_probe = i(vprobe)
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 10 10g
+
+  let loop = -1/(1 - 1/(2*(voltage_probe*v(out) - voltage_out*i(vprobe)) + voltage_out + i(vprobe)))
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+
+  * Switch leakage at ff_hot rolls the gain off below about 1 kHz, so the
+  * plateau is read as the maximum between 100 Hz and 100 kHz.
+  let gain_db = -1e30
+  let ugf = -1e30
+  let phase_deg = -1e30
+  meas ac gain_db max loop_db from=100 to=1e5
+  meas ac ugf when loop_db=0
+  meas ac phase_deg find loop_deg when loop_db=0
+  if gain_db < -1e29 | ugf < -1e29 | phase_deg < -1e29
+    echo "Error: loop gain at level $lv could not be measured"
+    quit 1
+  end
+  let pm = 180 + phase_deg
+  let ugf_mhz = ugf/1e6
+  echo "case level $lv: OUT $&out_level V, gain $&gain_db dB, crossover $&ugf_mhz MHz, margin $&pm deg"
+  let pm_worst = min(pm_worst, pm)
+  let gain_worst = min(gain_worst, gain_db)
+  let ugf_low = min(ugf_low, ugf_mhz)
+  let ugf_high = max(ugf_high, ugf_mhz)
+  let cases = cases + 1
+  destroy all
 end
 
-let dc_gain_db = gain_db
-let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phase_deg
-echo "dc_gain_db = $&dc_gain_db"
-echo "ugf_mhz = $&ugf_mhz"
+if cases < 8
+  echo "Error: only $&cases of 8 levels ran"
+  quit 1
+end
+let pm_deg = pm_worst
+let dc_gain_db = gain_worst
+let ugf_min_mhz = ugf_low
+let ugf_max_mhz = ugf_high
 echo "pm_deg = $&pm_deg"
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugf_min_mhz = $&ugf_min_mhz"
+echo "ugf_max_mhz = $&ugf_max_mhz"
 .endc
 
 .end

@@ -16,7 +16,7 @@ xcue3  TE    BE    cap_cmim w=12.86u l=12.86u
 xcue4  TE    BE    cap_cmim w=12.86u l=12.86u
 
 * top-plate sampling switch
-xsae   TE    SAE   VREF  VSS  sg13_lv_nmos w=4u   l=0.13u  $ 4u: VREF is low, NMOS alone
+xsae   TE     SAE    VREF   VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: VREF is low, NMOS alone
 
 * bottom-plate switch
 * Both halves are near threshold at mid-rail at ss_cold, where the pair is
@@ -26,14 +26,14 @@ xsae   TE    SAE   VREF  VSS  sg13_lv_nmos w=4u   l=0.13u  $ 4u: VREF is low, NM
 * local inverters: BTEB rises about 0.3 ns before BTE falls, and a dummy
 * driven by the complement would fill its channel from RXIN while the
 * switch is still on (about 7 mV per mark at 0.33 V).
-xbten  BE    BTE   RXIN  VSS  sg13_lv_nmos w=16u  l=0.13u  $ 16u: track at ss_cold
-xbtep  BE    BTEB  RXIN  VDD  sg13_lv_pmos w=32u  l=0.13u  $ 32u: track at ss_cold
-xbtend BE    BTED  BE    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbten
-xbtepd BE    BTEBD BE    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtep
-xbedn  BTED  BTE   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 15 fF, edge is not timed
-xbedp  BTED  BTE   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 15 fF, edge is not timed
-xbebdn BTEBD BTEB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 30 fF, edge is not timed
-xbebdp BTEBD BTEB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 30 fF, edge is not timed
+xbten  BE     BTE    RXIN   VSS  sg13_lv_nmos w=16u  l=0.13u        $ 16u: track at ss_cold
+xbtep  BE     BTEB   RXIN   VDD  sg13_lv_pmos w=32u  l=0.13u        $ 32u: track at ss_cold
+xbtend BE     BTED   BE     VSS  sg13_lv_nmos w=8u   l=0.13u        $ half of xbten
+xbtepd BE     BTEBD  BE     VDD  sg13_lv_pmos w=16u  l=0.13u        $ half of xbtep
+xbedn  BTED   BTE    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 15 fF, edge is not timed
+xbedp  BTED   BTE    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 15 fF, edge is not timed
+xbebdn BTEBD  BTEB   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 30 fF, edge is not timed
+xbebdp BTEBD  BTEB   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 30 fF, edge is not timed
 
 * ------------------------------------------------------------------------------
 * Late channel
@@ -46,87 +46,87 @@ xcul3  TL    BL    cap_cmim w=12.86u l=12.86u
 xcul4  TL    BL    cap_cmim w=12.86u l=12.86u
 
 * top-plate sampling switch
-xsal   TL    SAL   VREF  VSS  sg13_lv_nmos w=4u   l=0.13u  $ mirror of xsae
+xsal   TL     SAL    VREF   VSS  sg13_lv_nmos w=4u   l=0.13u        $ mirror of xsae
 
 * bottom-plate switch
-xbtln  BL    BTL   RXIN  VSS  sg13_lv_nmos w=16u  l=0.13u  $ mirror of xbten
-xbtlp  BL    BTLB  RXIN  VDD  sg13_lv_pmos w=32u  l=0.13u  $ mirror of xbtep
-xbtlnd BL    BTLD  BL    VSS  sg13_lv_nmos w=8u   l=0.13u  $ half of xbtln
-xbtlpd BL    BTLBD BL    VDD  sg13_lv_pmos w=16u  l=0.13u  $ half of xbtlp
-xbldn  BTLD  BTL   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xbedn
-xbldp  BTLD  BTL   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xbedp
-xblbdn BTLBD BTLB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xbebdn
-xblbdp BTLBD BTLB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xbebdp
+xbtln  BL     BTL    RXIN   VSS  sg13_lv_nmos w=16u  l=0.13u        $ mirror of xbten
+xbtlp  BL     BTLB   RXIN   VDD  sg13_lv_pmos w=32u  l=0.13u        $ mirror of xbtep
+xbtlnd BL     BTLD   BL     VSS  sg13_lv_nmos w=8u   l=0.13u        $ half of xbtln
+xbtlpd BL     BTLBD  BL     VDD  sg13_lv_pmos w=16u  l=0.13u        $ half of xbtlp
+xbldn  BTLD   BTL    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ mirror of xbedn
+xbldp  BTLD   BTL    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ mirror of xbedp
+xblbdn BTLBD  BTLB   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ mirror of xbebdn
+xblbdp BTLBD  BTLB   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ mirror of xbebdp
 
 * ------------------------------------------------------------------------------
 * Bottom-plate join
 * ------------------------------------------------------------------------------
 
 * dummies on both plates, half size
-xxbbn  BE    XBBD  BL    VSS  sg13_lv_nmos w=32u  l=0.13u  $ 32u: transfer at ss_cold
-xxbbp  BE    XBBBD BL    VDD  sg13_lv_pmos w=64u  l=0.13u  $ 64u: transfer at ss_cold
-xxbend BE    XBBBD BE    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
-xxbepd BE    XBBD  BE    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
-xxblnd BL    XBBBD BL    VSS  sg13_lv_nmos w=16u  l=0.13u  $ half of xxbbn
-xxblpd BL    XBBD  BL    VDD  sg13_lv_pmos w=32u  l=0.13u  $ half of xxbbp
+xxbbn  BE     XBBD   BL     VSS  sg13_lv_nmos w=32u  l=0.13u        $ 32u: transfer at ss_cold
+xxbbp  BE     XBBBD  BL     VDD  sg13_lv_pmos w=64u  l=0.13u        $ 64u: transfer at ss_cold
+xxbend BE     XBBBD  BE     VSS  sg13_lv_nmos w=16u  l=0.13u        $ half of xxbbn
+xxbepd BE     XBBD   BE     VDD  sg13_lv_pmos w=32u  l=0.13u        $ half of xxbbp
+xxblnd BL     XBBBD  BL     VSS  sg13_lv_nmos w=16u  l=0.13u        $ half of xxbbn
+xxblpd BL     XBBD   BL     VDD  sg13_lv_pmos w=32u  l=0.13u        $ half of xxbbp
 
 * join opened late
 * Charge left on the joined plates while a top plate is still on SUM passes
 * through Cu into C1. XBB can reach the pins 150 ps ahead of XEF, so the
 * long first stage holds the join on for about 0.4 ns more.
-xxbin  XBBN  XBB   VSS   VSS  sg13_lv_nmos w=1u   l=0.5u   $ long: 0.4 ns delay
-xxbip  XBBN  XBB   VDD   VDD  sg13_lv_pmos w=2u   l=0.5u   $ long: 0.4 ns delay
-xxbdn  XBBD  XBBN  VSS   VSS  sg13_lv_nmos w=4u   l=0.13u  $ 170 fF of join gates
-xxbdp  XBBD  XBBN  VDD   VDD  sg13_lv_pmos w=8u   l=0.13u  $ 170 fF of join gates
-xxbbin XBBBN XBBB  VSS   VSS  sg13_lv_nmos w=1u   l=0.5u   $ long: 0.4 ns delay
-xxbbip XBBBN XBBB  VDD   VDD  sg13_lv_pmos w=2u   l=0.5u   $ long: 0.4 ns delay
-xxbbdn XBBBD XBBBN VSS   VSS  sg13_lv_nmos w=4u   l=0.13u  $ 170 fF of join gates
-xxbbdp XBBBD XBBBN VDD   VDD  sg13_lv_pmos w=8u   l=0.13u  $ 170 fF of join gates
+xxbin  XBBN   XBB    VSS    VSS  sg13_lv_nmos w=1u   l=0.5u         $ long: 0.4 ns delay
+xxbip  XBBN   XBB    VDD    VDD  sg13_lv_pmos w=2u   l=0.5u         $ long: 0.4 ns delay
+xxbdn  XBBD   XBBN   VSS    VSS  sg13_lv_nmos w=4u   l=0.13u        $ 170 fF of join gates
+xxbdp  XBBD   XBBN   VDD    VDD  sg13_lv_pmos w=8u   l=0.13u        $ 170 fF of join gates
+xxbbin XBBBN  XBBB   VSS    VSS  sg13_lv_nmos w=1u   l=0.5u         $ long: 0.4 ns delay
+xxbbip XBBBN  XBBB   VDD    VDD  sg13_lv_pmos w=2u   l=0.5u         $ long: 0.4 ns delay
+xxbbdn XBBBD  XBBBN  VSS    VSS  sg13_lv_nmos w=4u   l=0.13u        $ 170 fF of join gates
+xxbbdp XBBBD  XBBBN  VDD    VDD  sg13_lv_pmos w=8u   l=0.13u        $ 170 fF of join gates
 
 * ------------------------------------------------------------------------------
 * Transfer switches
 * ------------------------------------------------------------------------------
 
 * Two fingers with the shared drain on SUM halve its junction.
-xsef   SUM   XEF   TE    VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ 6u: transfer at ss_cold
-xslf   SUM   XLF   TL    VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ mirror of xsef
-xser   TE    XERD  VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ 6u: transfer at ss_cold
-xslr   TL    XLRD  VREF  VSS  sg13_lv_nmos w=6u   l=0.13u ng=2  $ mirror of xser
+xsef   SUM    XEF    TE     VSS  sg13_lv_nmos w=6u   l=0.13u ng=2   $ 6u: transfer at ss_cold
+xslf   SUM    XLF    TL     VSS  sg13_lv_nmos w=6u   l=0.13u ng=2   $ mirror of xsef
+xser   TE     XERD   VREF   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2   $ 6u: transfer at ss_cold
+xslr   TL     XLRD   VREF   VSS  sg13_lv_nmos w=6u   l=0.13u ng=2   $ mirror of xser
 
 * VREF side two gates late
 * Charge that xser or xslr leaves on a floating top plate while the other
 * plate is still on SUM would pass through both Cu into C1, so the VREF-side
 * switches open after the SUM side.
-xerin  XERN  XER   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ one 6 fF gate
-xerip  XERN  XER   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ one 6 fF gate
-xerdn  XERD  XERN  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ 12 fF gate
-xerdp  XERD  XERN  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ 12 fF gate
-xlrin  XLRN  XLR   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xerin
-xlrip  XLRN  XLR   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xerip
-xlrdn  XLRD  XLRN  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ mirror of xerdn
-xlrdp  XLRD  XLRN  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ mirror of xerdp
+xerin  XERN   XER    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ one 6 fF gate
+xerip  XERN   XER    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ one 6 fF gate
+xerdn  XERD   XERN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 12 fF gate
+xerdp  XERD   XERN   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 12 fF gate
+xlrin  XLRN   XLR    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ mirror of xerin
+xlrip  XLRN   XLR    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ mirror of xerip
+xlrdn  XLRD   XLRN   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ mirror of xerdn
+xlrdp  XLRD   XLRN   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ mirror of xerdp
 
 * SUM dummies of the flipping switches
 * Their gates come from local inverters, so each dummy turns on one gate
 * after its switch has opened and takes back the half of the channel charge
 * that went to SUM.
-xsefd  SUM   XEFB  SUM   VSS  sg13_lv_nmos w=3u   l=0.13u  $ half of xsef
-xslfd  SUM   XLFB  SUM   VSS  sg13_lv_nmos w=3u   l=0.13u  $ half of xslf
-xefbn  XEFB  XEF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ one 6 fF gate
-xefbp  XEFB  XEF   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ one 6 fF gate
-xlfbn  XLFB  XLF   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u  $ one 6 fF gate
-xlfbp  XLFB  XLF   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u  $ one 6 fF gate
+xsefd  SUM    XEFB   SUM    VSS  sg13_lv_nmos w=3u   l=0.13u        $ half of xsef
+xslfd  SUM    XLFB   SUM    VSS  sg13_lv_nmos w=3u   l=0.13u        $ half of xslf
+xefbn  XEFB   XEF    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ one 6 fF gate
+xefbp  XEFB   XEF    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ one 6 fF gate
+xlfbn  XLFB   XLF    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ one 6 fF gate
+xlfbp  XLFB   XLF    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ one 6 fF gate
 
 * ------------------------------------------------------------------------------
 * Amplifier bias
 * ------------------------------------------------------------------------------
 
 * reference diode and mirrors, 4u/1u a unit
-xmb    IB_OTA IB_OTA VDD VDD  sg13_lv_pmos w=4u   l=1u               $ unit
-xmt    TAIL  IB_OTA VDD  VDD  sg13_lv_pmos w=4u   l=1u   m=6         $ 6 units: pair gm
-xm7    OUT   IB_OTA SP   VDD  sg13_lv_pmos w=4u   l=1u   m=18        $ 18 units: output slew
-xm8    VCAS  IB_OTA VDD  VDD  sg13_lv_pmos w=4u   l=1u               $ unit
-xm9    VCAS  VCAS  VSS   VSS  sg13_lv_nmos w=1u   l=2u               $ cascode gate near 0.5 V
+xmb    IB_OTA IB_OTA VDD    VDD  sg13_lv_pmos w=4u   l=1u           $ unit
+xmt    TAIL   IB_OTA VDD    VDD  sg13_lv_pmos w=4u   l=1u    m=6    $ 6 units: pair gm
+xm7    OUT    IB_OTA SP     VDD  sg13_lv_pmos w=4u   l=1u    m=18   $ 18 units: output slew
+xm8    VCAS   IB_OTA VDD    VDD  sg13_lv_pmos w=4u   l=1u           $ unit
+xm9    VCAS   VCAS   VSS    VSS  sg13_lv_nmos w=1u   l=2u           $ cascode gate near 0.5 V
 
 * ------------------------------------------------------------------------------
 * Amplifier input stage
@@ -134,10 +134,10 @@ xm9    VCAS  VCAS  VSS   VSS  sg13_lv_nmos w=1u   l=2u               $ cascode g
 
 * Pair bulk on its own source, for tail headroom with the inputs at 0.4 V
 * and a 1.14 V supply.
-xm1    D1    SUM   TAIL  TAIL sg13_lv_pmos w=24u  l=0.6u             $ 24u: gm at ss_cold
-xm2    X     VREF  TAIL  TAIL sg13_lv_pmos w=24u  l=0.6u             $ 24u: gm at ss_cold
-xm3    D1    D1    VSS   VSS  sg13_lv_nmos w=3.5u l=1u               $ density of xm6, low offset
-xm4    X     D1    VSS   VSS  sg13_lv_nmos w=3.5u l=1u               $ density of xm6, low offset
+xm1    D1     SUM    TAIL   TAIL sg13_lv_pmos w=24u  l=0.6u         $ 24u: gm at ss_cold
+xm2    X      VREF   TAIL   TAIL sg13_lv_pmos w=24u  l=0.6u         $ 24u: gm at ss_cold
+xm3    D1     D1     VSS    VSS  sg13_lv_nmos w=3.5u l=1u           $ density of xm6, low offset
+xm4    X      D1     VSS    VSS  sg13_lv_nmos w=3.5u l=1u           $ density of xm6, low offset
 
 * ------------------------------------------------------------------------------
 * Amplifier output stage
@@ -145,12 +145,12 @@ xm4    X     D1    VSS   VSS  sg13_lv_nmos w=3.5u l=1u               $ density o
 
 * The NMOS has an Early voltage of only a few volts at any length here, so
 * the driver is cascoded to reach 60 dB.
-xm6    C6    X     SN    VSS  sg13_lv_nmos w=3u   l=0.4u m=7         $ 7 x 3u: second pole
-xm6c   OUT   VCAS  C6    VSS  sg13_lv_nmos w=16u  l=0.3u             $ 16u: headroom at low OUT
+xm6    C6     X      SN     VSS  sg13_lv_nmos w=3u   l=0.4u  m=7    $ 7 x 3u: second pole
+xm6c   OUT    VCAS   C6     VSS  sg13_lv_nmos w=16u  l=0.3u         $ 16u: headroom at low OUT
 
 * enable, open with EN low so that OUT can be forced
-xmen   SN    EN    VSS   VSS  sg13_lv_nmos w=10u  l=0.13u            $ 10u: 10 mV drop
-xmenb  SP    ENB   VDD   VDD  sg13_lv_pmos w=20u  l=0.13u            $ 20u: 10 mV drop
+xmen   SN     EN     VSS    VSS  sg13_lv_nmos w=10u  l=0.13u        $ 10u: 10 mV drop
+xmenb  SP     ENB    VDD    VDD  sg13_lv_pmos w=20u  l=0.13u        $ 20u: 10 mV drop
 
 * ------------------------------------------------------------------------------
 * Amplifier compensation
@@ -187,22 +187,22 @@ xct6   CTB   CTA   cap_cmim w=12.86u l=12.86u
 * ss_cold. The SUM side opens first and the FB side two gates later, so the
 * FB-side charge stays on the floating CT and not on C1. The SUM dummy is
 * driven one gate after its switch has opened.
-xctin  CTA   CTID  FB    VSS  sg13_lv_nmos w=8u   l=0.13u            $ 8u: transfer at ss_cold
-xctip  CTA   CTIBD FB    FB   sg13_lv_pmos w=16u  l=0.13u            $ 16u: transfer at ss_cold
-xctb   SUM   CTI   CTB   VSS  sg13_lv_nmos w=4u   l=0.13u ng=2       $ 4u: near VREF, NMOS alone
-xctind CTA   CTIBD CTA   VSS  sg13_lv_nmos w=4u   l=0.13u            $ half of xctin
-xctipd CTA   CTID  CTA   FB   sg13_lv_pmos w=8u   l=0.13u            $ half of xctip
-xctbd  SUM   CTIN  SUM   VSS  sg13_lv_nmos w=2u   l=0.13u            $ half of xctb
+xctin  CTA    CTID   FB     VSS  sg13_lv_nmos w=8u   l=0.13u        $ 8u: transfer at ss_cold
+xctip  CTA    CTIBD  FB     FB   sg13_lv_pmos w=16u  l=0.13u        $ 16u: transfer at ss_cold
+xctb   SUM    CTI    CTB    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2   $ 4u: near VREF, NMOS alone
+xctind CTA    CTIBD  CTA    VSS  sg13_lv_nmos w=4u   l=0.13u        $ half of xctin
+xctipd CTA    CTID   CTA    FB   sg13_lv_pmos w=8u   l=0.13u        $ half of xctip
+xctbd  SUM    CTIN   SUM    VSS  sg13_lv_nmos w=2u   l=0.13u        $ half of xctb
 
 * local delays of the CT phases
-xctinn CTIN  CTI   VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u            $ 10 fF
-xctinp CTIN  CTI   VDD   VDD  sg13_lv_pmos w=1u   l=0.13u            $ 10 fF
-xctidn CTID  CTIN  VSS   VSS  sg13_lv_nmos w=1u   l=0.13u            $ 30 fF
-xctidp CTID  CTIN  VDD   VDD  sg13_lv_pmos w=2u   l=0.13u            $ 30 fF
-xctbnn CTIBN CTIB  VSS   VSS  sg13_lv_nmos w=0.5u l=0.13u            $ one gate
-xctbnp CTIBN CTIB  VDD   VDD  sg13_lv_pmos w=1u   l=0.13u            $ one gate
-xctbdn CTIBD CTIBN VSS   VSS  sg13_lv_nmos w=1u   l=0.13u            $ 45 fF
-xctbdp CTIBD CTIBN VDD   VDD  sg13_lv_pmos w=2u   l=0.13u            $ 45 fF
+xctinn CTIN   CTI    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 10 fF
+xctinp CTIN   CTI    VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 10 fF
+xctidn CTID   CTIN   VSS    VSS  sg13_lv_nmos w=1u   l=0.13u        $ 30 fF
+xctidp CTID   CTIN   VDD    VDD  sg13_lv_pmos w=2u   l=0.13u        $ 30 fF
+xctbnn CTIBN  CTIB   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ one gate
+xctbnp CTIBN  CTIB   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ one gate
+xctbdn CTIBD  CTIBN  VSS    VSS  sg13_lv_nmos w=1u   l=0.13u        $ 45 fF
+xctbdp CTIBD  CTIBN  VDD    VDD  sg13_lv_pmos w=2u   l=0.13u        $ 45 fF
 
 * ------------------------------------------------------------------------------
 * Slow centre
@@ -212,12 +212,12 @@ xctbdp CTIBD CTIBN VDD   VDD  sg13_lv_pmos w=2u   l=0.13u            $ 45 fF
 * Small switches keep their charge on VCEN low. CTA floats with CTB when they
 * open, so charge left on CTA does not reach C1. The dummies sit where the
 * charge does count, on VCEN and on the floating CTB.
-xcsn   CTA   CTS   VCEN  VSS  sg13_lv_nmos w=3u   l=0.13u            $ 3u: 4 tau of H4 share at ss_cold
-xcsp   CTA   CTSB  VCEN  VCEN sg13_lv_pmos w=6u   l=0.13u            $ 6u: 4 tau of H4 share at ss_cold
-xcsb   CTB   CTS   VREF  VSS  sg13_lv_nmos w=1.5u l=0.13u            $ 1.5u: 4 tau of H4 share at ss_cold
-xcsnd  VCEN  CTSB  VCEN  VSS  sg13_lv_nmos w=1.5u l=0.13u             $ half of xcsn
-xcspd  VCEN  CTS   VCEN  VCEN sg13_lv_pmos w=3u   l=0.13u            $ half of xcsp
-xcsbd  CTB   CTSB  CTB   VSS  sg13_lv_nmos w=0.75u l=0.13u            $ half of xcsb
+xcsn   CTA    CTS    VCEN   VSS  sg13_lv_nmos w=3u   l=0.13u        $ 3u: 4 tau of H4 share at ss_cold
+xcsp   CTA    CTSB   VCEN   VCEN sg13_lv_pmos w=6u   l=0.13u        $ 6u: 4 tau of H4 share at ss_cold
+xcsb   CTB    CTS    VREF   VSS  sg13_lv_nmos w=1.5u l=0.13u        $ 1.5u: 4 tau of H4 share at ss_cold
+xcsnd  VCEN   CTSB   VCEN   VSS  sg13_lv_nmos w=1.5u l=0.13u        $ half of xcsn
+xcspd  VCEN   CTS    VCEN   VCEN sg13_lv_pmos w=3u   l=0.13u        $ half of xcsp
+xcsbd  CTB    CTSB   CTB    VSS  sg13_lv_nmos w=0.75u l=0.13u        $ half of xcsb
 
 * Ccen, 12 pF as four 3 pF units
 * MIM and not MOS: an NMOS gate at 0.6 V leaks about 5 nA/pF at ff_hot,
@@ -231,38 +231,41 @@ xcen4  VCEN  VSS   cap_cmim w=44.67u l=44.67u
 * Test preset
 * ------------------------------------------------------------------------------
 
-* On release the summing node is let go first (T2), the output stage is
-* enabled next (ENB, EN), and OUT and VCEN are let go last (T7, T8), so C1
-* keeps the forced charge and the amplifier is running before the loop closes.
-xi1n   T1    TEST  VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi1p   T1    TEST  VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi2n   T2    T1    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi2p   T2    T1    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi3n   T3    T2    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi3p   T3    T2    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi4n   ENB   T3    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi4p   ENB   T3    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi5n   EN    ENB   VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi5p   EN    ENB   VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi6n   T6    EN    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi6p   T6    EN    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi7n   T7    T6    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi7p   T7    T6    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
-xi8n   T8    T7    VSS   VSS  sg13_lv_nmos w=0.5u l=2u               $ long: release delay
-xi8p   T8    T7    VDD   VDD  sg13_lv_pmos w=1u   l=2u               $ long: release delay
+* On release the summing node and VCEN are let go first (T2, T3), the output
+* stage is enabled next (ENB, EN), and OUT is let go last (T7, T8), so C1
+* keeps the forced charge and the amplifier is running before the loop
+* closes. VCEN must be cut before the output stage wakes up: the amplifier
+* then drives its full current into the force path and moves OUT by about
+* 9 mV, which a later cut would leave on Ccen.
+xi1n   T1     TEST   VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi1p   T1     TEST   VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi2n   T2     T1     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi2p   T2     T1     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi3n   T3     T2     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi3p   T3     T2     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi4n   ENB    T3     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi4p   ENB    T3     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi5n   EN     ENB    VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi5p   EN     ENB    VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi6n   T6     EN     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi6p   T6     EN     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi7n   T7     T6     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi7p   T7     T6     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi8n   T8     T7     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi8p   T8     T7     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
 
 * summing node to VREF
-xhold  SUM   T2    VREF  VSS  sg13_lv_nmos w=0.5u l=0.13u            $ min: static hold, light SUM
+xhold  SUM    T2     VREF   VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: static hold, light SUM
 
 * OUT to VFORCE
-xfon   OUT   T8    VFORCE VSS sg13_lv_nmos w=8u   l=0.13u            $ 8u: 2 kohm at ss_cold
-xfop   OUT   T7    VFORCE VDD sg13_lv_pmos w=16u  l=0.13u            $ 16u: 2 kohm at ss_cold
+xfon   OUT    T8     VFORCE VSS  sg13_lv_nmos w=8u   l=0.13u        $ 8u: 2 kohm at ss_cold
+xfop   OUT    T7     VFORCE VDD  sg13_lv_pmos w=16u  l=0.13u        $ 16u: 2 kohm at ss_cold
 
 * VCEN to OUT
 * VCEN is forced from OUT and not from VFORCE, so outside test mode this
 * switch sees only the millivolts between OUT and VCEN, with the NMOS gate
 * well below its source and the PMOS well on VCEN.
-xfcn   VCEN  T8    OUT   VSS  sg13_lv_nmos w=4u   l=0.13u            $ 4u: 2.2 kohm at ss_cold
-xfcp   VCEN  T7    OUT   VCEN sg13_lv_pmos w=8u   l=0.13u            $ 8u: 2.2 kohm at ss_cold
+xfcn   VCEN   T2     OUT    VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: 2.2 kohm at ss_cold
+xfcp   VCEN   T3     OUT    VCEN sg13_lv_pmos w=8u   l=0.13u        $ 8u: 2.2 kohm at ss_cold
 
 .ends core
