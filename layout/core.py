@@ -110,32 +110,19 @@ inverters_p = [mos("xi%dp" % k, "pmos", 1, 2, 1, out, inp, "VDD", "VDD") for k, 
      ("T7", "T8")], 1)]
 
 ROWS = [
-    dict(name="resistor", flip=False, items=[dict(name="xrz", kind="rsil", a="X", z="Z")]),
-    dict(name="amplifier_n", flip=False, items=inverters_n + [
+    dict(name="test_n", flip=False, items=inverters_n + [
         mos("xefbn",  "nmos", 0.5,  0.13, 1, "XEFB", "XEF",  "VSS",  "VSS"),
         mos("xlfbn",  "nmos", 0.5,  0.13, 1, "XLFB", "XLF",  "VSS",  "VSS"),
-        mos("xm9",    "nmos", 1,    2,    1, "VCAS", "VCAS", "VSS",  "VSS"),
-        mos("xmen",   "nmos", 10,   0.13, 4, "SN",   "EN",   "VSS",  "VSS"),
-        mos("xm6",    "nmos", 21,   0.4,  7, "C6",   "X",    "SN",   "VSS"),
-        mos("xm6c",   "nmos", 16,   0.3,  4, "OUT",  "VCAS", "C6",   "VSS"),
-    ] + mirror_units() + [
         mos("xfon",   "nmos", 4,    0.13, 1, "OUT",  "T8",   "VFORCE", "VSS"),
         mos("xfcn",   "nmos", 4,    0.13, 1, "VCEN", "T8",   "OUT",  "VSS"),
     ]),
-    dict(name="amplifier_p", flip=False, items=inverters_p + [
+    dict(name="test_p", flip=False, items=inverters_p + [
         mos("xefbp",  "pmos", 1,    0.13, 1, "XEFB", "XEF",  "VDD",  "VDD"),
         mos("xlfbp",  "pmos", 1,    0.13, 1, "XLFB", "XLF",  "VDD",  "VDD"),
-        mos("xmb",    "pmos", 4,    1,    1, "IB_OTA", "IB_OTA", "VDD", "VDD"),
-        mos("xm8",    "pmos", 4,    1,    1, "VCAS", "IB_OTA", "VDD", "VDD"),
-        mos("xmt",    "pmos", 24,   1,    6, "TAIL", "IB_OTA", "VDD", "VDD"),
-        mos("xm7",    "pmos", 72,   1,   18, "OUT",  "IB_OTA", "SP",  "VDD"),
-        mos("xmenb",  "pmos", 20,   0.13, 5, "SP",   "ENB",  "VDD",  "VDD"),
         mos("xfop",   "pmos", 8,    0.13, 2, "OUT",  "T7",   "VFORCE", "VDD"),
         mos("xfcp",   "pmos", 8,    0.13, 2, "VCEN", "T7",   "OUT",  "VCEN"),
         mos("xcsp",   "pmos", 4,    0.13, 1, "CTA",  "CTSB", "VCEN", "VCEN"),
         mos("xcspd",  "pmos", 2,    0.13, 1, "VCEN", "CTS",  "VCEN", "VCEN"),
-        mos("xctip",  "pmos", 16,   0.13, 4, "CTA",  "CTIB", "FB",   "FB"),
-        mos("xctipd", "pmos", 8,    0.13, 2, "CTA",  "CTI",  "CTA",  "FB"),
     ]),
     dict(name="sampler_n", flip=False, items=[
         mos("xsae",   "nmos", 4,    0.13, 1, "TE",   "SAE",  "VREF", "VSS"),
@@ -164,9 +151,25 @@ ROWS = [
         mos("xxblpd", "pmos", 32,   0.13, 8, "BL",   "XBB",  "BL",   "VDD"),
         mos("xbtlpd", "pmos", 16,   0.13, 4, "BL",   "BTL",  "BL",   "VDD"),
         mos("xbtlp",  "pmos", 32,   0.13, 8, "BL",   "BTLB", "RXIN", "VDD"),
+        mos("xctip",  "pmos", 16,   0.13, 4, "CTA",  "CTIB", "FB",   "FB"),
+        mos("xctipd", "pmos", 8,    0.13, 2, "CTA",  "CTI",  "CTA",  "FB"),
     ]),
-    dict(name="pair", flip=True, items=pair_row()),
-    dict(name="summing", flip=False, items=[
+    dict(name="amplifier_p", flip=False, centre="SUM", items=[
+        mos("xmb",    "pmos", 4,    1,    1, "IB_OTA", "IB_OTA", "VDD", "VDD"),
+        mos("xm8",    "pmos", 4,    1,    1, "VCAS", "IB_OTA", "VDD", "VDD"),
+        mos("xmt",    "pmos", 24,   1,    6, "TAIL", "IB_OTA", "VDD", "VDD"),
+        mos("xm7",    "pmos", 72,   1,   18, "OUT",  "IB_OTA", "SP",  "VDD"),
+        mos("xmenb",  "pmos", 20,   0.13, 5, "SP",   "ENB",  "VDD",  "VDD"),
+    ]),
+    dict(name="resistor", flip=True, centre="SUM", items=[dict(name="xrz", kind="rsil", a="X", z="Z")]),
+    dict(name="amplifier_n", flip=False, centre="SUM", items=[
+        mos("xm9",    "nmos", 1,    2,    1, "VCAS", "VCAS", "VSS",  "VSS"),
+        mos("xmen",   "nmos", 10,   0.13, 4, "SN",   "EN",   "VSS",  "VSS"),
+        mos("xm6",    "nmos", 21,   0.4,  7, "C6",   "X",    "SN",   "VSS"),
+        mos("xm6c",   "nmos", 16,   0.3,  4, "OUT",  "VCAS", "C6",   "VSS"),
+    ] + mirror_units()),
+    dict(name="pair", flip=True, centre="SUM", items=pair_row()),
+    dict(name="summing", flip=False, centre="SUM", items=[
         mos("xsef",   "nmos", 6,    0.13, 2, "SUM",  "XEF",  "TE",   "VSS"),
         mos("xsefd",  "nmos", 3,    0.13, 1, "SUM",  "XEFB", "SUM",  "VSS"),
         mos("xctb",   "nmos", 4,    0.13, 2, "SUM",  "CTI",  "CTB",  "VSS"),
@@ -194,10 +197,10 @@ COLUMN_SIDE = [+1, -1, +1, -1, +1, -1]
 GAP_LINES = [
     ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
     [],
-    ["VSS", "SUM", "VSS", "FB", "TE", "BE", "TL", "BL", "CTB", "CTA"],
+    ["VSS", "", "SUM", "", "VSS", "FB", "TE", "BE", "TL", "BL", "CTB", "CTA"],
     [],
     ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
-    ["VSS", "VCEN", "OUT", "Z"],
+    ["VSS", "VCEN"],
 ]
 
 
@@ -240,7 +243,7 @@ def draw_row(row):
     x, height, bulk, reach = 1.0 + TAP_LEFT, 0.0, None, 0.0
     for item in row["items"]:
         if item["kind"] == "rsil":
-            device = pcell("rsil", {"w": "0.5u", "l": "20u", "NumberOfSegments": 16,
+            device = pcell("rsil", {"w": "0.5u", "l": "10u", "NumberOfSegments": 32,
                                     "SegmentConnection": "Serial", "SegmentSpacing": "1u"})
             cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, 0.0)))
             # one block over all segments, whose own blocks are closer than EXTB.b
@@ -307,40 +310,13 @@ def draw_row(row):
 
 
 def order_tracks(nets):
-    """Tracks of a channel; SUM sits between two grounded shields."""
+    """Tracks of a channel; SUM sits between two grounded shields, one track apart."""
     nets = sorted(nets)
     if "SUM" not in nets:
         return nets
     rest = [net for net in nets if net != "SUM"]
     middle = len(rest) // 2
-    return rest[:middle] + ["SHIELD", "SUM", "SHIELD"] + rest[middle:]
-
-
-channels = []     # dict(tracks=[(net, y)], pins=[(x, y, net)])
-y, rows_right = 0.0, 0.0
-for row in ROWS:
-    cell, gates, drains, bottom, top_local, right = draw_row(row)
-    rows_right = max(rows_right, right)
-    flip = row["flip"]
-    lower_pins, upper_pins = (drains, gates) if flip else (gates, drains)
-    lower = order_tracks({net for _, _, net in lower_pins})
-    upper = order_tracks({net for _, _, net in upper_pins})
-
-    lower_y0 = y + 1.0
-    lowest = lower_y0 + max(len(lower) - 1, 0) * TRACK + 1.0
-    device_y = lowest + (top_local if flip else -bottom)
-    highest = device_y + (-bottom if flip else top_local)
-    upper_y0 = highest + 1.0
-    sign = -1.0 if flip else 1.0
-
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0.0, flip, 0.0, device_y)))
-    channels.append(dict(tracks=[(net, lower_y0 + k * TRACK) for k, net in enumerate(lower)],
-                         pins=[(px, device_y + sign * py, net) for px, py, net in lower_pins]))
-    channels.append(dict(tracks=[(net, upper_y0 + k * TRACK) for k, net in enumerate(upper)],
-                         pins=[(px, device_y + sign * py, net) for px, py, net in upper_pins]))
-    y = upper_y0 + max(len(upper) - 1, 0) * TRACK + ROW_GAP
-
-transistors_top = y
+    return rest[:middle] + ["SHIELD", "", "SUM", "", "SHIELD"] + rest[middle:]
 
 # ------------------------------------------------------------------------------
 # Capacitor columns
@@ -356,7 +332,6 @@ def gap_width(index):
             + (STUB_FIRST if right_sends else STUB_FAR))
 
 
-array_y0 = transistors_top + 1.0
 column_x = [1.0 + PLATE]
 for index in range(len(COLUMN_SIDE)):
     column_x.append(column_x[-1] + UNIT + 2 * PLATE + gap_width(index))
@@ -367,13 +342,14 @@ gap_lines = []
 for index, nets in enumerate(GAP_LINES):
     start = column_x[index] + UNIT + PLATE
     start += STUB_FIRST if COLUMN_SIDE[index] == +1 else STUB_FAR
-    gap_lines.append([(net, start + k * LINE) for k, net in enumerate(nets)])
+    gap_lines.append([(net, start + k * LINE) for k, net in enumerate(nets) if net])
+sum_x = next(x for gap in gap_lines for net, x in gap if net == "SUM")
 
 stubs = []        # (net, x of its line, y)
 
 
 def line_x(gap, net):
-    return min((x for name, x in gap_lines[gap] if name == net), key=lambda x: 0)
+    return next(x for name, x in gap_lines[gap] if name == net)
 
 
 def unit(mx, my, size, side, gap, top_net, bottom_net):
@@ -399,7 +375,43 @@ def unit(mx, my, size, side, gap, top_net, bottom_net):
     square(top, VIA4, top_line, top_y, CUT / 2)
     stubs.extend([(bottom_net, bottom_line, bottom_y), (top_net, top_line, top_y)])
 
+# ------------------------------------------------------------------------------
+# Row placement
+# ------------------------------------------------------------------------------
 
+channels = []     # dict(tracks=[(net, y)], pins=[(x, y, net)])
+y = 0.0
+for row in ROWS:
+    cell, gates, drains, bottom, top_local, right = draw_row(row)
+    shift = sum_x - right / 2 if row.get("centre") else 0.0
+    flip = row["flip"]
+    lower_pins, upper_pins = (drains, gates) if flip else (gates, drains)
+    lower = order_tracks({net for _, _, net in lower_pins})
+    upper = order_tracks({net for _, _, net in upper_pins})
+
+    lower_y0 = y + 1.0
+    lowest = lower_y0 + max(len(lower) - 1, 0) * TRACK + 1.0
+    device_y = lowest + (top_local if flip else -bottom)
+    highest = device_y + (-bottom if flip else top_local)
+    upper_y0 = highest + 1.0
+    sign = -1.0 if flip else 1.0
+
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DCplxTrans(1.0, 0.0, flip, shift, device_y)))
+    channels.append(dict(tracks=[(net, lower_y0 + k * TRACK) for k, net in enumerate(lower)],
+                         pins=[(shift + px, device_y + sign * py, net) for px, py, net in lower_pins]))
+    channels.append(dict(tracks=[(net, upper_y0 + k * TRACK) for k, net in enumerate(upper)],
+                         pins=[(shift + px, device_y + sign * py, net) for px, py, net in upper_pins]))
+    row.update(shift=shift, right=shift + right, low=lowest - 1.0, high=highest)
+    y = upper_y0 + max(len(upper) - 1, 0) * TRACK + ROW_GAP
+
+transistors_top = y
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+# unit array above the rows
+array_y0 = transistors_top + 1.0
 unit_pitch = UNIT + 2 * PLATE + ARRAY_GAP
 for row_index, pattern in enumerate(PATTERN):
     my = array_y0 + PLATE + (len(PATTERN) - 1 - row_index) * unit_pitch
@@ -410,20 +422,27 @@ for row_index, pattern in enumerate(PATTERN):
         unit(column_x[column], my, UNIT, side, gap, top_net, bottom_net)
 array_top = array_y0 + len(PATTERN) * unit_pitch
 
-# Ccen and Cc beside the array, from the bottom of the transistor rows
+# Ccen beside the array, from the bottom of the rows
 my = 1.0 + PLATE
-for size, top_net, bottom_net in [(CCEN_UNIT, "VCEN", "VSS")] * 4 + [(CC_UNIT, "Z", "OUT")]:
-    unit(ccen_x, my, size, -1, len(GAP_LINES) - 1, top_net, bottom_net)
-    my += size + 2 * PLATE + ARRAY_GAP
-cell_top = max(array_top, my)
-cell_right = ccen_x + CCEN_UNIT + PLATE + 1.0
+for _ in range(4):
+    unit(ccen_x, my, CCEN_UNIT, -1, len(GAP_LINES) - 1, "VCEN", "VSS")
+    my += CCEN_UNIT + 2 * PLATE + ARRAY_GAP
+
+# Cc beside the nulling resistor
+resistor = next(row for row in ROWS if row["name"] == "resistor")
+z_x = resistor["right"] + 0.4
+gap_lines.append([("Z", z_x), ("OUT", z_x + LINE)])
+cc_x = z_x + LINE + STUB_FIRST + PLATE
+cc_y = (resistor["low"] + resistor["high"]) / 2 - CC_UNIT / 2
+unit(cc_x, cc_y, CC_UNIT, -1, len(gap_lines) - 1, "Z", "OUT")
 
 # ------------------------------------------------------------------------------
 # Metal4 lines
 # ------------------------------------------------------------------------------
 
 # The first line of a net reaches all its channels; any further line of it
-# joins it in the net's top channel only.
+# joins it in the net's top channel only. Other nets get one line near the
+# middle of their pins.
 def channels_of(net):
     return [k for k, channel in enumerate(channels) if any(name == net for name, _ in channel["tracks"])]
 
@@ -437,19 +456,21 @@ for gap in gap_lines:
                           ys=[stub_y for name, stub_x, stub_y in stubs if name == net and stub_x == x]))
 
 taken = [line["x"] for line in lines]
-slot = rows_right + 2.0
-every_net = sorted({net for channel in channels for net, _ in channel["tracks"]} - {"SHIELD"})
+every_net = sorted({net for channel in channels for net, _ in channel["tracks"]} - {"SHIELD", ""})
 for net in every_net:
     if any(line["net"] == net for line in lines):
         continue
     own = channels_of(net)
     if len(own) < 2 and net not in PORTS:
         continue
-    while any(abs(slot - x) < LINE - 0.01 for x in taken):
-        slot += LINE
-    lines.append(dict(net=net, x=slot, channels=own, ys=[]))
-    taken.append(slot)
-    slot += LINE
+    xs = sorted(px for k in own for px, _, name in channels[k]["pins"] if name == net)
+    want = round(xs[len(xs) // 2] / 0.05) * 0.05
+    for step in range(400):
+        x = want + (step + 1) // 2 * 0.4 * (1 if step % 2 else -1)
+        if x > 1.0 and all(abs(x - other) >= LINE - 0.01 for other in taken):
+            break
+    lines.append(dict(net=net, x=x, channels=own, ys=[]))
+    taken.append(x)
 
 for line in lines:
     line["ys"] = line["ys"] + [y for k in line["channels"] for net, y in channels[k]["tracks"] if net == line["net"]]
@@ -457,8 +478,8 @@ for line in lines:
 # the grounded lines beside SUM run as far as it does
 summing = next(line for line in lines if line["net"] == "SUM")
 for line in lines:
-    if line["net"] == "VSS" and abs(line["x"] - summing["x"]) < LINE + 0.01:
-        line["ys"] += [min(summing["ys"]) - TRACK, max(summing["ys"]) + TRACK]
+    if line["net"] == "VSS" and abs(line["x"] - summing["x"]) < 2 * LINE + 0.01:
+        line["ys"] += [min(summing["ys"]) - 2 * TRACK, max(summing["ys"]) + 2 * TRACK]
         line["shield"] = True
 
 for line in lines:
@@ -471,6 +492,8 @@ for line in lines:
 
 for k, channel in enumerate(channels):
     for net, track_y in channel["tracks"]:
+        if not net:
+            continue
         points = []
         for px, py, name in channel["pins"]:
             if name != net:
@@ -485,12 +508,13 @@ for k, channel in enumerate(channels):
                 square(top, VIA3, line["x"], track_y, CUT / 2)
                 points.append(line["x"])
         if net == "SHIELD":
-            sum_x = [px for px, _, name in channel["pins"] if name == "SUM"]
-            sum_x += [line["x"] for line in lines if line["net"] == "SUM" and k in line["channels"]]
-            shield = min((line for line in lines if line.get("shield")), key=lambda line: abs(line["x"] - sum_x[0]))
-            square(top, VIA3, shield["x"], track_y, CUT / 2)
-            points = sum_x + [shield["x"]]
-        rect(top, METAL3, min(points) - 0.15, track_y - 0.15, max(points) + 0.15, track_y + 0.15)
+            points = [px for px, _, name in channel["pins"] if name == "SUM"]
+            for line in lines:
+                if line.get("shield"):
+                    square(top, VIA3, line["x"], track_y, CUT / 2)
+                    points.append(line["x"])
+        rect(top, METAL3, min(points) - 0.15, track_y - 0.15, max(max(points) + 0.15, min(points) + 0.35),
+             track_y + 0.15)
         channel.setdefault("extent", {})[net] = (min(points), track_y)
 
 # ------------------------------------------------------------------------------
