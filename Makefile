@@ -10,7 +10,7 @@ BUILD   := build
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl lock bench test model transfer signoff pending clean
+.PHONY: all deps rtl layout layout-image lock bench test model transfer signoff pending clean
 
 all: rtl
 
@@ -36,6 +36,19 @@ $(BUILD)/rtl/vco_counter: rtl/vco_counter.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Drawn integrator core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py -rd output=$(BUILD)/layout/core.gds
+
+layout-image: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/image.py
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
@@ -55,7 +68,7 @@ model: deps
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \

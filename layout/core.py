@@ -48,10 +48,11 @@ ROW_GAP    = 1.00
 
 UNIT       = 12.86   # 0.25 pF cap_cmim
 CCEN_UNIT  = 44.67   # 3 pF cap_cmim
+CCEN_SPLIT = 3       # strips of one Ccen unit, each narrower than Slt.c
 CC_UNIT    = 13.00
 PLATE      = 0.60    # Metal5 plate beyond MIM
 ARRAY_GAP  = 0.60    # between array rows
-STUB_FIRST = 1.60    # first line from a plate edge that sends stubs
+STUB_FIRST = 2.00    # first line from a plate edge that sends stubs
 STUB_FAR   = 0.60    # line to a plate edge that sends none
 
 output = globals().get("output") or os.environ.get("CORE_GDS", "build/layout/core.gds")
@@ -193,15 +194,14 @@ PATTERN = ["DDDDDD",
            "DTLETD",
            "DDDDDD"]
 PLATES = {"E": ("TE", "BE"), "L": ("TL", "BL"), "C": ("SUM", "FB"), "T": ("CTB", "CTA"), "D": ("VSS", "VSS")}
-COLUMN_SIDE = [+1, -1, +1, -1, +1, -1]
+COLUMN_SIDE = [+1, -1, +1, -1, +1, -1] + [-1] * CCEN_SPLIT
 GAP_LINES = [
     ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
     [],
     ["VSS", "", "SUM", "", "VSS", "FB", "TE", "BE", "TL", "BL", "CTB", "CTA"],
     [],
     ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
-    ["VSS", "VCEN"],
-]
+] + [["VSS", "VCEN"]] * CCEN_SPLIT
 
 
 PORTS = ("VDD VSS RXIN VREF OUT FB IB_OTA TEST VFORCE SAE SAL BTE BTEB BTL BTLB XBB XBBB XEF XLF XER XLR "
@@ -325,22 +325,23 @@ def order_tracks(nets):
 def gap_width(index):
     lines = len(GAP_LINES[index])
     left_sends = COLUMN_SIDE[index] == +1
-    right_sends = index + 1 >= len(COLUMN_SIDE) or COLUMN_SIDE[index + 1] == -1
+    right_sends = COLUMN_SIDE[index + 1] == -1
     if not lines:
         return 1.0
     return ((STUB_FIRST if left_sends else STUB_FAR) + (lines - 1) * LINE
             + (STUB_FIRST if right_sends else STUB_FAR))
 
 
+strip = round(CCEN_UNIT / CCEN_SPLIT / 0.01) * 0.01
+widths = [UNIT] * len(PATTERN[0]) + [strip] * CCEN_SPLIT
 column_x = [1.0 + PLATE]
-for index in range(len(COLUMN_SIDE)):
-    column_x.append(column_x[-1] + UNIT + 2 * PLATE + gap_width(index))
-ccen_x = column_x[-1]
+for index in range(len(COLUMN_SIDE) - 1):
+    column_x.append(column_x[-1] + widths[index] + 2 * PLATE + gap_width(index))
 
 # lines of each gap: (net, x)
 gap_lines = []
 for index, nets in enumerate(GAP_LINES):
-    start = column_x[index] + UNIT + PLATE
+    start = column_x[index] + widths[index] + PLATE
     start += STUB_FIRST if COLUMN_SIDE[index] == +1 else STUB_FAR
     gap_lines.append([(net, start + k * LINE) for k, net in enumerate(nets) if net])
 sum_x = next(x for gap in gap_lines for net, x in gap if net == "SUM")
@@ -354,10 +355,11 @@ def line_x(gap, net):
 
 def unit(mx, my, size, side, gap, top_net, bottom_net):
     """One cap_cmim with its plate stubs into a gap."""
-    device = pcell("cmim", {"w": "%gu" % size, "l": "%gu" % size})
+    width, length = size if isinstance(size, tuple) else (size, size)
+    device = pcell("cmim", {"w": "%gu" % width, "l": "%gu" % length})
     top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(mx, my)))
-    edge = mx + size + PLATE if side > 0 else mx - PLATE
-    inner = mx + size - 0.5 if side > 0 else mx + 0.5
+    edge = mx + width + PLATE if side > 0 else mx - PLATE
+    inner = mx + width - 0.5 if side > 0 else mx + 0.5
     bottom_y, top_y = (my + 2.0, my + 5.0) if side > 0 else (my + 8.0, my + 11.0)
     bottom_line = line_x(gap, bottom_net)
     top_line = line_x(gap, top_net)
@@ -367,8 +369,9 @@ def unit(mx, my, size, side, gap, top_net, bottom_net):
     square(top, VIA4, bottom_line, bottom_y, CUT / 2)
 
     # top plate through TopMetal1 and TopVia1
-    via = edge + side * 0.56
-    rect(top, TOPMET1, mx + size - 1.0 if side > 0 else mx + 1.0, top_y - 0.85, via + side * 0.63, top_y + 0.85)
+    # TopVia1 1.17 um clear of the MIM, for Magic's MIM.c + MIM.d + M5.b
+    via = edge + side * 0.90
+    rect(top, TOPMET1, mx + width - 1.0 if side > 0 else mx + 1.0, top_y - 0.85, via + side * 0.63, top_y + 0.85)
     square(top, TOPVIA1, via, top_y, 0.21)
     square(top, METAL5, via, top_y, 0.31)
     rect(top, METAL5, via, top_y - 0.15, top_line + side * 0.15, top_y + 0.15)
@@ -423,9 +426,12 @@ for row_index, pattern in enumerate(PATTERN):
 array_top = array_y0 + len(PATTERN) * unit_pitch
 
 # Ccen beside the array, from the bottom of the rows
+# Each 3 pF unit is drawn as strips side by side; LVS adds them up again.
 my = 1.0 + PLATE
 for _ in range(4):
-    unit(ccen_x, my, CCEN_UNIT, -1, len(GAP_LINES) - 1, "VCEN", "VSS")
+    for part in range(CCEN_SPLIT):
+        column = len(PATTERN[0]) + part
+        unit(column_x[column], my, (strip, CCEN_UNIT), -1, column - 1, "VCEN", "VSS")
     my += CCEN_UNIT + 2 * PLATE + ARRAY_GAP
 
 # Cc beside the nulling resistor
