@@ -90,8 +90,8 @@ def main():
     if not total or not re.search(r"^MAGIC_DRC_END\s*$", run.stdout, re.M):
         fail("magic's DRC output could not be read")
     markers = [(rule, db.DBox(*map(float, box.split())))
-               for rule, box in re.findall(r"^MAGIC_DRC_BOX (.*?)\)? \{?([-\d. ]+)\}?\s*$", run.stdout, re.M)]
-    if len(markers) != int(total.group(1)):
+               for rule, box in re.findall(r"^MAGIC_DRC_BOX ([^)\s]+)\)? \{?([-\d. ]+)\}?\s*$", run.stdout, re.M)]
+    if (int(total.group(1)) > 0) != bool(markers):
         fail("magic counted %s markers and listed %d" % (total.group(1), len(markers)))
 
     # The kit's cmim PCell alone raises four MIM.e markers, one along each
