@@ -10,7 +10,7 @@ BUILD   := build
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl lock bench test model model-check transfer signoff pending clean
+.PHONY: all deps rtl layout layout-image lock bench test model model-check transfer signoff pending clean
 
 all: rtl
 
@@ -34,6 +34,19 @@ rtl: $(BUILD)/rtl/vco_counter
 $(BUILD)/rtl/vco_counter: rtl/vco_counter.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Drawn integrator core
+# ------------------------------------------------------------------------------
+
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py -rd output=$(BUILD)/layout/core.gds
+
+layout-image: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/image.py
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -68,7 +81,7 @@ model-check: deps rtl
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \
