@@ -165,9 +165,11 @@ xcc    Z     OUT   cap_cmim w=13u l=13u                              $ 0.25 pF: 
 * Integrating capacitor
 * ------------------------------------------------------------------------------
 
-* C1, two units, top plate on SUM
+* C1, one unit, top plate on SUM
+* One unit and not two: with CT/C1 = 6 the whole-stream scan of the loop
+* model keeps every lock reading within 120 symbols (alotrack design notes,
+* section 1).
 xc1a   SUM   FB    cap_cmim w=12.86u l=12.86u
-xc1b   SUM   FB    cap_cmim w=12.86u l=12.86u
 
 * ------------------------------------------------------------------------------
 * Termination capacitor
@@ -219,13 +221,15 @@ xcsnd  VCEN   CTSB   VCEN   VSS  sg13_lv_nmos w=1.5u l=0.13u        $ half of xc
 xcspd  VCEN   CTS    VCEN   VCEN sg13_lv_pmos w=3u   l=0.13u        $ half of xcsp
 xcsbd  CTB    CTSB   CTB    VSS  sg13_lv_nmos w=0.75u l=0.13u        $ half of xcsb
 
-* Ccen, 12 pF as four 3 pF units
+* Ccen, 14.25 pF as four 3.56 pF units, a share of 1/10.5 per mark
 * MIM and not MOS: an NMOS gate at 0.6 V leaks about 5 nA/pF at ff_hot,
-* which would move VCEN by tens of mV in 10 us.
-xcen1  VCEN  VSS   cap_cmim w=44.67u l=44.67u
-xcen2  VCEN  VSS   cap_cmim w=44.67u l=44.67u
-xcen3  VCEN  VSS   cap_cmim w=44.67u l=44.67u
-xcen4  VCEN  VSS   cap_cmim w=44.67u l=44.67u
+* which would move VCEN by tens of mV in 10 us. A MOS capacitor's voltage
+* dependence would also move the share, and 5% on Ccen already costs the
+* lock margin.
+xcen1  VCEN  VSS   cap_cmim w=44.67u l=53.05u
+xcen2  VCEN  VSS   cap_cmim w=44.67u l=53.05u
+xcen3  VCEN  VSS   cap_cmim w=44.67u l=53.05u
+xcen4  VCEN  VSS   cap_cmim w=44.67u l=53.05u
 
 * ------------------------------------------------------------------------------
 * Test preset
