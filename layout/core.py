@@ -47,7 +47,8 @@ TAP_UP     = 0.90    # tap above the tallest finger, clear of pSD
 ROW_GAP    = 1.00
 
 UNIT       = 12.86   # 0.25 pF cap_cmim
-CCEN_UNIT  = 44.67   # 3 pF cap_cmim
+CCEN_UNIT  = 44.67   # 3.56 pF cap_cmim
+CCEN_LONG  = 53.05
 CCEN_SPLIT = 3       # strips of one Ccen unit, each narrower than Slt.c
 CC_UNIT    = 13.00
 PLATE      = 0.60    # Metal5 plate beyond MIM
@@ -110,50 +111,66 @@ inverters_p = [mos("xi%dp" % k, "pmos", 1, 2, 1, out, inp, "VDD", "VDD") for k, 
     [("TEST", "T1"), ("T1", "T2"), ("T2", "T3"), ("T3", "ENB"), ("ENB", "EN"), ("EN", "T6"), ("T6", "T7"),
      ("T7", "T8")], 1)]
 
+# local delays: (input, output, n width, p width, length)
+DELAYS = [("BTE", "BTED", 0.5, 1, 0.13), ("BTEB", "BTEBD", 0.5, 1, 0.13),
+          ("BTL", "BTLD", 0.5, 1, 0.13), ("BTLB", "BTLBD", 0.5, 1, 0.13),
+          ("XBB", "XBBN", 1, 2, 0.5), ("XBBN", "XBBD", 4, 8, 0.13),
+          ("XBBB", "XBBBN", 1, 2, 0.5), ("XBBBN", "XBBBD", 4, 8, 0.13),
+          ("XER", "XERN", 0.5, 1, 0.13), ("XERN", "XERD", 0.5, 1, 0.13),
+          ("XLR", "XLRN", 0.5, 1, 0.13), ("XLRN", "XLRD", 0.5, 1, 0.13),
+          ("CTI", "CTIN", 0.5, 1, 0.13), ("CTIN", "CTID", 1, 2, 0.13),
+          ("CTIB", "CTIBN", 0.5, 1, 0.13), ("CTIBN", "CTIBD", 1, 2, 0.13)]
+DELAY_NAMES = ["xbed", "xbebd", "xbld", "xblbd", "xxbi", "xxbd", "xxbbi", "xxbbd",
+               "xeri", "xerd", "xlri", "xlrd", "xctin", "xctid", "xctbn", "xctbd"]
+delays_n = [mos(name + "n", "nmos", wn, l, 1, out, inp, "VSS", "VSS")
+            for name, (inp, out, wn, wp, l) in zip(DELAY_NAMES, DELAYS)]
+delays_p = [mos(name + "p", "pmos", wp, l, 2 if wp > 4 else 1, out, inp, "VDD", "VDD")
+            for name, (inp, out, wn, wp, l) in zip(DELAY_NAMES, DELAYS)]
+
 ROWS = [
-    dict(name="test_n", flip=False, items=inverters_n + [
+    dict(name="test_n", flip=False, items=inverters_n + delays_n + [
         mos("xefbn",  "nmos", 0.5,  0.13, 1, "XEFB", "XEF",  "VSS",  "VSS"),
         mos("xlfbn",  "nmos", 0.5,  0.13, 1, "XLFB", "XLF",  "VSS",  "VSS"),
-        mos("xfon",   "nmos", 4,    0.13, 1, "OUT",  "T8",   "VFORCE", "VSS"),
-        mos("xfcn",   "nmos", 4,    0.13, 1, "VCEN", "T8",   "OUT",  "VSS"),
+        mos("xfon",   "nmos", 8,    0.13, 2, "OUT",  "T8",   "VFORCE", "VSS"),
+        mos("xfcn",   "nmos", 4,    0.13, 1, "VCEN", "T2",   "OUT",  "VSS"),
     ]),
-    dict(name="test_p", flip=False, items=inverters_p + [
+    dict(name="test_p", flip=False, items=inverters_p + delays_p + [
         mos("xefbp",  "pmos", 1,    0.13, 1, "XEFB", "XEF",  "VDD",  "VDD"),
         mos("xlfbp",  "pmos", 1,    0.13, 1, "XLFB", "XLF",  "VDD",  "VDD"),
-        mos("xfop",   "pmos", 8,    0.13, 2, "OUT",  "T7",   "VFORCE", "VDD"),
-        mos("xfcp",   "pmos", 8,    0.13, 2, "VCEN", "T7",   "OUT",  "VCEN"),
-        mos("xcsp",   "pmos", 4,    0.13, 1, "CTA",  "CTSB", "VCEN", "VCEN"),
-        mos("xcspd",  "pmos", 2,    0.13, 1, "VCEN", "CTS",  "VCEN", "VCEN"),
+        mos("xfop",   "pmos", 16,   0.13, 4, "OUT",  "T7",   "VFORCE", "VDD"),
+        mos("xfcp",   "pmos", 8,    0.13, 2, "VCEN", "T3",   "OUT",  "VCEN"),
+        mos("xcsp",   "pmos", 6,    0.13, 2, "CTA",  "CTSB", "VCEN", "VCEN"),
+        mos("xcspd",  "pmos", 3,    0.13, 1, "VCEN", "CTS",  "VCEN", "VCEN"),
     ]),
     dict(name="sampler_n", flip=False, items=[
         mos("xsae",   "nmos", 4,    0.13, 1, "TE",   "SAE",  "VREF", "VSS"),
         mos("xbten",  "nmos", 16,   0.13, 4, "BE",   "BTE",  "RXIN", "VSS"),
-        mos("xbtend", "nmos", 8,    0.13, 2, "BE",   "BTEB", "BE",   "VSS"),
-        mos("xxbend", "nmos", 16,   0.13, 4, "BE",   "XBBB", "BE",   "VSS"),
-        mos("xxbbn",  "nmos", 32,   0.13, 8, "BE",   "XBB",  "BL",   "VSS"),
-        mos("xxblnd", "nmos", 16,   0.13, 4, "BL",   "XBBB", "BL",   "VSS"),
-        mos("xbtlnd", "nmos", 8,    0.13, 2, "BL",   "BTLB", "BL",   "VSS"),
+        mos("xbtend", "nmos", 8,    0.13, 2, "BE",   "BTED", "BE",   "VSS"),
+        mos("xxbend", "nmos", 16,   0.13, 4, "BE",   "XBBBD", "BE",   "VSS"),
+        mos("xxbbn",  "nmos", 32,   0.13, 8, "BE",   "XBBD", "BL",   "VSS"),
+        mos("xxblnd", "nmos", 16,   0.13, 4, "BL",   "XBBBD", "BL",   "VSS"),
+        mos("xbtlnd", "nmos", 8,    0.13, 2, "BL",   "BTLD", "BL",   "VSS"),
         mos("xbtln",  "nmos", 16,   0.13, 4, "BL",   "BTL",  "RXIN", "VSS"),
         mos("xsal",   "nmos", 4,    0.13, 1, "TL",   "SAL",  "VREF", "VSS"),
-        mos("xser",   "nmos", 6,    0.13, 2, "TE",   "XER",  "VREF", "VSS"),
-        mos("xslr",   "nmos", 6,    0.13, 2, "TL",   "XLR",  "VREF", "VSS"),
-        mos("xctin",  "nmos", 8,    0.13, 2, "CTA",  "CTI",  "FB",   "VSS"),
-        mos("xctind", "nmos", 4,    0.13, 1, "CTA",  "CTIB", "CTA",  "VSS"),
-        mos("xcsn",   "nmos", 2,    0.13, 1, "CTA",  "CTS",  "VCEN", "VSS"),
-        mos("xcsb",   "nmos", 1,    0.13, 1, "CTB",  "CTS",  "VREF", "VSS"),
-        mos("xcsnd",  "nmos", 1,    0.13, 1, "VCEN", "CTSB", "VCEN", "VSS"),
-        mos("xcsbd",  "nmos", 0.5,  0.13, 1, "CTB",  "CTSB", "CTB",  "VSS"),
+        mos("xser",   "nmos", 6,    0.13, 2, "TE",   "XERD", "VREF", "VSS"),
+        mos("xslr",   "nmos", 6,    0.13, 2, "TL",   "XLRD", "VREF", "VSS"),
+        mos("xctin",  "nmos", 8,    0.13, 2, "CTA",  "CTID", "FB",   "VSS"),
+        mos("xctind", "nmos", 4,    0.13, 1, "CTA",  "CTIBD", "CTA", "VSS"),
+        mos("xcsn",   "nmos", 3,    0.13, 1, "CTA",  "CTS",  "VCEN", "VSS"),
+        mos("xcsb",   "nmos", 1.5,    0.13, 1, "CTB",  "CTS",  "VREF", "VSS"),
+        mos("xcsnd",  "nmos", 1.5,    0.13, 1, "VCEN", "CTSB", "VCEN", "VSS"),
+        mos("xcsbd",  "nmos", 0.75, 0.13, 1, "CTB",  "CTSB", "CTB",  "VSS"),
     ]),
     dict(name="sampler_p", flip=False, items=[
         mos("xbtep",  "pmos", 32,   0.13, 8, "BE",   "BTEB", "RXIN", "VDD"),
-        mos("xbtepd", "pmos", 16,   0.13, 4, "BE",   "BTE",  "BE",   "VDD"),
-        mos("xxbepd", "pmos", 32,   0.13, 8, "BE",   "XBB",  "BE",   "VDD"),
-        mos("xxbbp",  "pmos", 64,   0.13, 16, "BE",  "XBBB", "BL",   "VDD"),
-        mos("xxblpd", "pmos", 32,   0.13, 8, "BL",   "XBB",  "BL",   "VDD"),
-        mos("xbtlpd", "pmos", 16,   0.13, 4, "BL",   "BTL",  "BL",   "VDD"),
+        mos("xbtepd", "pmos", 16,   0.13, 4, "BE",   "BTEBD", "BE",  "VDD"),
+        mos("xxbepd", "pmos", 32,   0.13, 8, "BE",   "XBBD", "BE",   "VDD"),
+        mos("xxbbp",  "pmos", 64,   0.13, 16, "BE",  "XBBBD", "BL",   "VDD"),
+        mos("xxblpd", "pmos", 32,   0.13, 8, "BL",   "XBBD", "BL",   "VDD"),
+        mos("xbtlpd", "pmos", 16,   0.13, 4, "BL",   "BTLBD", "BL",  "VDD"),
         mos("xbtlp",  "pmos", 32,   0.13, 8, "BL",   "BTLB", "RXIN", "VDD"),
-        mos("xctip",  "pmos", 16,   0.13, 4, "CTA",  "CTIB", "FB",   "FB"),
-        mos("xctipd", "pmos", 8,    0.13, 2, "CTA",  "CTI",  "CTA",  "FB"),
+        mos("xctip",  "pmos", 16,   0.13, 4, "CTA",  "CTIBD", "FB",  "FB"),
+        mos("xctipd", "pmos", 8,    0.13, 2, "CTA",  "CTID", "CTA",  "FB"),
     ]),
     dict(name="amplifier_p", flip=False, centre="SUM", items=[
         mos("xmb",    "pmos", 4,    1,    1, "IB_OTA", "IB_OTA", "VDD", "VDD"),
@@ -174,7 +191,7 @@ ROWS = [
         mos("xsef",   "nmos", 6,    0.13, 2, "SUM",  "XEF",  "TE",   "VSS"),
         mos("xsefd",  "nmos", 3,    0.13, 1, "SUM",  "XEFB", "SUM",  "VSS"),
         mos("xctb",   "nmos", 4,    0.13, 2, "SUM",  "CTI",  "CTB",  "VSS"),
-        mos("xctbd",  "nmos", 2,    0.13, 1, "SUM",  "CTIB", "SUM",  "VSS"),
+        mos("xctbd",  "nmos", 2,    0.13, 1, "SUM",  "CTIN", "SUM",  "VSS"),
         mos("xhold",  "nmos", 0.5,  0.13, 1, "SUM",  "T2",   "VREF", "VSS"),
         mos("xslfd",  "nmos", 3,    0.13, 1, "SUM",  "XLFB", "SUM",  "VSS"),
         mos("xslf",   "nmos", 6,    0.13, 2, "SUM",  "XLF",  "TL",   "VSS"),
@@ -186,11 +203,12 @@ ROWS = [
 # ------------------------------------------------------------------------------
 
 # Rows top to bottom; E and L are point-symmetric about the centre, as are
-# C1 and CT. Each unit sends its stubs into the gap on its side.
+# the C1 unit and its dummy, as are the CT units. Each unit sends its stubs
+# into the gap on its side.
 PATTERN = ["DDDDDD",
            "DTELTD",
            "DLTCED",
-           "DECTLD",
+           "DEDTLD",
            "DTLETD",
            "DDDDDD"]
 PLATES = {"E": ("TE", "BE"), "L": ("TL", "BL"), "C": ("SUM", "FB"), "T": ("CTB", "CTA"), "D": ("VSS", "VSS")}
@@ -426,13 +444,13 @@ for row_index, pattern in enumerate(PATTERN):
 array_top = array_y0 + len(PATTERN) * unit_pitch
 
 # Ccen beside the array, from the bottom of the rows
-# Each 3 pF unit is drawn as strips side by side; LVS adds them up again.
+# Each 3.56 pF unit is drawn as strips side by side; LVS adds them up again.
 my = 1.0 + PLATE
 for _ in range(4):
     for part in range(CCEN_SPLIT):
         column = len(PATTERN[0]) + part
-        unit(column_x[column], my, (strip, CCEN_UNIT), -1, column - 1, "VCEN", "VSS")
-    my += CCEN_UNIT + 2 * PLATE + ARRAY_GAP
+        unit(column_x[column], my, (strip, CCEN_LONG), -1, column - 1, "VCEN", "VSS")
+    my += CCEN_LONG + 2 * PLATE + ARRAY_GAP
 
 # Cc beside the nulling resistor
 resistor = next(row for row in ROWS if row["name"] == "resistor")
