@@ -52,10 +52,10 @@ layout-image: layout
 # Benches
 # ------------------------------------------------------------------------------
 
-lock: deps rtl
+lock: deps rtl layout
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-bench: deps rtl
+bench: deps rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 model: deps

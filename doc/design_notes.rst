@@ -9,62 +9,74 @@ alotrack design notes
 1 Loop values
 =============
 
-The loop values were chosen with the sampled-loop model (``make model``, which runs
+The loop values are chosen with the sampled-loop model (``make model``, which runs
 ``python3 -m model.loop``). The model runs the x^20 + x^3 + 1 dicode stream through the
-isolated-pulse response of the bench's line model (four RC sections, 400 ohm and 211 pF, 6.0 dB at
-5 MHz with the 50 ohm source and 0.5 pF of receiver load), updates only on marks, applies each
-VCTRL update 0.3 frame after the frame centre, and carries the slow centre (CT shares its charge
-with Ccen on each mark) and the 1% hold and release with C1, CT and Ccen preset. Each release is
-read against a reference released 200 symbols earlier at 20.00 MHz, with the reading code of the
-lock bench, at the release phase that gives the longest lock.
+isolated-pulse response of the bench's line model (four RC sections, 400 ohm and 211 pF, 6.0 dB
+at 5 MHz with the 50 ohm source and 0.5 pF of receiver load), updates only on marks, applies each
+VCTRL update 0.3 or 0.4 frame after the frame centre, and carries the slow centre, the 1% hold
+and release, and the preset of C1, CT and Ccen. Each release is read against a reference released
+at the null at 20.00 MHz 140 symbols earlier, with the reading code of the lock bench. Many
+releases are run as one numpy batch, so the model scans the whole stream.
 
-The line gives a received mark peak of 0.329 V and a wave-difference null 0.974 UI after launch.
-The data-averaged characteristic has a slope Kd of 1.05 V/UI at its null (0.70 V/UI for the
-isolated pulse). The measured stretch starts at stream symbol 653 and holds a run of ten zeros
-before symbol 150. The table below gives the model's figures for the three loop gains asked of
-the corners (model, run of ``make model``).
+The line gives a received mark peak of 0.329 V and a data-averaged slope Kd of 1.05 V/UI at the
+null. The scan covers every tenth start from 150 to 21,790 (2,165 starts), the 20 release phases
+from -0.50 to +0.45 UI and both update delays. The table gives its readings for the chosen values
+(model, run of ``make model``, 202 s on two processes). No run made a decision error after symbol
+150, and a 22,000-symbol locked reference made no slip and no error at any K/Kc.
 
 .. list-table::
    :header-rows: 1
 
    * - K/Kc
-     - Kvco (MHz/V)
-     - Worst release phase (UI)
-     - Lock (symbols)
+     - Median (symbols)
+     - 99th percentile
+     - Worst, delay 0.3 / 0.4
+     - Worst at (start, phase)
      - Phase jitter (UI rms)
-     - VCTRL step scatter (mV rms)
-     - Errors after 150
-     - Slips in 20,000 symbols, delay 0.3 / 0.4
+   * - 0.13
+     - 61
+     - 91
+     - 115 / 120
+     - 14670, -0.50 / 3030, +0.45
+     - 0.0104
    * - 0.15
-     - 11.7
-     - -0.50
-     - 79
-     - 0.014
-     - 25.1
-     - 0
-     - 0 / 0
+     - 55
+     - 85
+     - 112 / 112
+     - 10610, +0.40
+     - 0.0118
+   * - 0.17
+     - 52
+     - 84
+     - 110 / 110
+     - 8510, +0.40
+     - 0.0133
    * - 0.19
-     - 14.8
-     - -0.50
-     - 79
-     - 0.017
-     - 26.1
-     - 0
-     - 0 / 0
+     - 51
+     - 84
+     - 118 / 118
+     - 14710, -0.50
+     - 0.0149
+   * - 0.21
+     - 52
+     - 85
+     - 121 / 121
+     - 2320, -0.50
+     - 0.0166
    * - 0.25
-     - 19.4
-     - -0.50
-     - 77
-     - 0.025
-     - 27.8
-     - 0
-     - 0 / 0
+     - 53
+     - 86 / 87
+     - 118 / 130
+     - 14710, -0.50 / 20050, -0.50
+     - 0.0202
 
-The chosen values follow. The two sampling capacitors are joined in series in the transfer, so
-the charge per mark is (Cu/2)(VL - VE); Cu is therefore 0.98 pF per channel (two 0.49 pF units)
-to keep (Cu/2)/(C1 + CT) at 0.33. The lock time is set by the slow centre (CT/(CT + Ccen) = 1/17)
-rather than by K, so K is kept at 0.19 Kc for the lowest jitter that still leaves margin at the
-0.15 floor over corners.
+The worst readings are all cases in which the 1% slow release slips cycles during acquisition.
+The first values of the plan (C1 0.5 pF, CT 1.5 pF, Ccen 12 pF) read 135 to 181 symbols somewhere
+in the window, for example at start 2320 and -0.45 UI, where the slow release's first update
+is a large step followed by six zeros. Of the pairs tried (CT/C1 from 2 to 7, share from 1/6 to
+1/15) only CT/C1 of 6 with a share near 1/10.5 keeps every reading within 120 symbols from K/Kc
+0.13 to 0.19. The margin is small: a share of 1/10 or 1/11 already reads 121 to 128, so Ccen
+is a MIM capacitor. The chosen values follow.
 
 .. list-table::
    :header-rows: 1
@@ -73,20 +85,40 @@ rather than by K, so K is kept at 0.19 Kc for the lowest jitter that still leave
      - Value
      - Reason
    * - C1
-     - 0.5 pF
-     - integrating capacitor
+     - 0.25 pF, one unit
+     - CT/C1 = 6
    * - CT
-     - 1.0 pF
-     - CT/C1 = 2, no slips at K/Kc 0.25 with a 0.4 frame delay
+     - 1.5 pF, six units
+     - termination, Kc = 2.29
    * - Cu
-     - 0.98 pF per channel
-     - series transfer gain (Cu/2)/(C1 + CT) = 0.33
+     - 1.0 pF per channel, four units
+     - series transfer gain (Cu/2)/(C1 + CT) = 0.286
    * - Ccen
-     - 16 pF
-     - slow centre of 1/17 per mark
+     - 14.25 pF
+     - slow centre of 1/10.5 per mark
+   * - K/Kc window
+     - 0.13 to 0.19
+     - worst scanned reading at most 120 symbols at both delays
    * - Kvco
-     - 15 MHz/V at 20 MHz
-     - K/Kc = 0.19 with Kd = 1.05 V/UI
+     - 12.2 MHz/V at tt
+     - K/Kc 0.16, the middle of the window
+
+Forced runs of the VCO and bias (schematic, gain in ln f between 0.5 and 0.7 V) give Kvco of
+12.2, 13.2 and 10.2 MHz/V at tt, ss_cold and ff_hot, 11.0 MHz/V at ff, 1.14 V, 85 C with wcs
+passives and 13.1 MHz/V at ss, 1.26 V, 0 C with bcs passives: K/Kc of 0.134 to 0.173.
+
+The reference lead was chosen with the same model: compared with a reference run through the
+whole stream, a lead of 140 symbols leaves at most 0.018 of the VCTRL band at the stretch (0.013
+at K/Kc 0.19), and 130 leaves 0.044.
+
+The lock bench's final runs keep trtol = 1 with a 0.2 ns step limit. A white period scatter added
+to the model's VCO, read against the band at K/Kc 0.19 with the loop values of the first landing
+(six seeds), shows what each measured
+time-step setting costs: 0.7 ps rms (trtol 1) leaves a residue of 0.09 of the band (median, 0.25
+worst) and no change of the lock reading; 3.4 ps (0.4 ns limit, trtol 1) 0.35 (0.97) and readings
+up to 18 symbols longer; 10.6 ps (trtol 2) 1.0 (2.9), readings up to 155; 41.5 ps (the default)
+3.8 (11), readings of 185 to 201, as the transistors showed. The 0.4 ns limit with trtol 1 would
+save about 12%.
 
 2 Design failures
 =================
@@ -207,6 +239,66 @@ seen in schematic simulations at the corner named.
      - The lock bench's three final runs add trtol = 1, which brings the forced-run scatter to
        0.7 ps for 1.6 times the run time. The forced points, hold passes and the phase bench,
        whose readings average over many periods or symbols, keep the faster options.
+   * - loop values
+     - At stream start 2320, -0.45 UI and K/Kc 0.19, the 1% slow release took a first step of
+       -3.6% followed by six zeros, slipped 11 times, and the slow centre integrated the error:
+       181 symbols (model, C1 0.5 pF, CT 1.5 pF, Ccen 12 pF).
+     - CT/C1 = 6 with a share of 1/10.5 (section 1).
+   * - block benches
+     - The operating point failed (gmin and source stepping) because the early top plate floats
+       at t = 0 (ota_settle, ss_cold).
+     - ``.option rshunt=1e12`` in the block benches.
+   * - core
+     - +7.6 mV per mark at 0.33 V on the sequencer-driven transfer bench: BTEB rose 0.3 ns
+       before BTE fell, so the NMOS dummy filled its channel from RXIN, and half of that charge
+       on the joined plates reached SUM (tt).
+     - Dummy gates driven from local inverters.
+   * - core
+     - A step of 0 to -5 mV that depended on the level: XBB reached its switch 150 ps and CTI
+       70 ps ahead of XEF (transfer, tt).
+     - Local delays in the core: the join about 0.4 ns late, the FB side of CT and the VREF-side
+       switches two gates late.
+   * - core
+     - VCEN was left 9 mV above the force at release, because it was let go only after the output
+       stage woke and drove its full current into the force path (transfer, tt).
+     - VCEN is let go with SUM, before the enable.
+   * - core (open)
+     - A step of the same sign on both marks, -3 to -5 mV (transfer, every corner, C1 of two
+       units): bottom-plate charge left on the joined plates gives about -2 mV, and SUM-side
+       charge after CT opens lands on C1 alone.
+     - Not mended. Next: retune the SUM and bottom-plate dummies, or smaller bottom-plate
+       switches on faster edges.
+   * - OTA (open)
+     - Negative marks settle in 20 to 30 ns against 10 to 21 ns for positive ones; at ss_cold and
+       0.95 V the cascode node falls to 85 mV while the driver slews and OUT undershoots 29 mV
+       (ota_settle, schematic).
+     - Not mended: output-stage headroom and bias.
+   * - core layout
+     - The nulling resistor's segments overlapped and shorted X to Z, because the rsil PCell's
+       SegmentSpacing is the pitch and not the gap (LVS).
+     - Spacing of 1 um.
+   * - core layout
+     - EXTB.b between the rsil segments' own EXTBlock shapes (KLayout DRC).
+     - One EXTBlock over the whole resistor.
+   * - core layout
+     - 229 fF of wiring on T2, 127 fF on X and 79 fF on SUM, with every vertical line in one
+       field at the right (extraction).
+     - Lines near their pins, the OTA rows centred under SUM and Cc beside the resistor: 18 fF on
+       X and 34 to 38 fF on SUM.
+   * - core layout
+     - Magic's slot rule (Slt.c) on TopMetal1 wider than 30 um over the Ccen units, and TopVia1
+       closer than 1.17 um to a MIM (Magic DRC).
+     - Each Ccen unit drawn as three strips; TopVia1 moved 0.9 um beyond the plate edge.
+   * - kit
+     - A lone cmim PCell raises four MIM.e markers along its edges in Magic's full rules and none
+       in the kit's KLayout deck.
+     - The Magic DRC bench counts markers that lie inside a MIM along a whole edge, narrower than
+       0.6 um, apart (kit_mim_e) and prints them; every other marker counts as an error. The
+       KLayout deck's MIM.e rule, held at zero by the drc check, still covers a real violation.
+   * - VCO
+     - Kvco of 15 MHz/V put K/Kc at 0.194 with the new capacitors, above the scanned window.
+     - V-to-I resistor 81 kohm and fixed current 1.26 IBIAS: 12.2 MHz/V, 66.8, 71.8 and 61.0
+       degrees of V-to-I margin at tt, ss_cold and ff_hot.
 
 3 Simulation cost
 =================

@@ -128,3 +128,154 @@ says so and the item is listed in the sign-off pending list.
      - The start-up bench reads against the working current of a separately established
        operating point at the same corner, checked against its design range.
      - startup bench and the project's bias_current row at every corner and ramp.
+
+2 Review of the first landing
+=============================
+
+The first landed design was read as a whole against the specification: every cell, bench,
+measurement and sign-off file, with concrete cases worked by hand, with the sampled-loop model and
+with short block simulations. A second reading checked the fixes for faults that they introduce or
+leave (D13 to D17). The table gives each case in the same form as section 1. The last column says
+what covers the case now; where the cover is not built, the item stands in the sign-off pending
+list under the name given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The lock bench's stretch was an easy one. Scanned over the whole stream at release phases
+       near plus and minus 0.5 UI, the landed values (Ccen 16 pF, CT/C1 = 2) read over 150
+       symbols on a few stretches at every K/Kc from 0.15 to 0.25, where the 1% slow release
+       slips cycles during acquisition and the slow centre then removes the residue slowly.
+       Transistor runs on two such stretches did not slip and read 57 and 66 symbols, so whether
+       a release slips is a knife-edge.
+     - serious
+     - The design model scans every tenth start of the stream, all 20 release phases and update
+       delays of 0.3 and 0.4 frame, and the loop values are chosen from it: C1 0.25 pF, CT 1.5 pF,
+       Cu 1.0 pF and Ccen 14.25 pF keep the worst reading at 120 symbols or less from K/Kc 0.13 to
+       0.19. The lock bench runs on the worst stretch and phase of the scan at its own corner's
+       K/Kc and prints each release's cycle slips.
+     - ``make model`` (scan table); lock bench at every corner. The comparison with the
+       transistors on the three worst stretches (``make model-check``) has not been run
+       (pending: model_check).
+   * - D2
+     - The phase bench never showed lock. Its figure was the absolute mean of the wrapped phase,
+       so a VCO that never pulls in, or a loop locked half a UI off, read near zero, and only
+       the phase bench ran at the mismatch samples.
+     - serious
+     - The phase is unwrapped inside the window only and its mean folded into one UI. The bench
+       prints its decision errors, the symbols with no frame or two, the frame rate against
+       10 MBd and the phase spread, and project rows hold them at 0, 0, 0.1% and 0.1 UI rms.
+     - phase bench at every corner; the rate and spread rows at the eight mismatch samples, the
+       counts at the corners only (pending: phase_counts_mismatch); measurement tests of a
+       drifting trace, a half-UI lock and a slip before symbol 20.
+   * - D3
+     - The OTA settling was read 22.5 ns into the transfer with ideal switch edges and one mark
+       sign, so a long tail was hidden and the step size was never checked.
+     - serious
+     - ota_settle holds the transfer 225 ns for its final value, fails when the step is more than
+       5% from (Cu/2)(VL - VE)/(C1 + CT), runs both signs and is driven by the sequencer cell.
+     - ota_settle at every corner. The row is missed on this bench (pending: ota_settling).
+   * - D4
+     - The OTA benches held the output near 0.6 V, while the 20 MHz control lies from about
+       0.26 V to 0.73 V over corners and crossings, where the loop gain falls to 38 dB.
+     - moderate
+     - ota_loop, ota_settle and transfer run at every level from 0.25 V to 0.95 V in 0.1 V steps,
+       which holds each corner's control with 0.1 V either side, and print the worst. The
+       forced points of the release benches now run from 0.25 V. The cascode headroom at the low
+       end is not mended (38 dB at ff_hot and 0.25 V).
+     - The three benches at every corner (schematic and extracted).
+   * - D5
+     - The testmode bench counted the VCO alone behind an ideal resistor, so the macro's test
+       mode never ran, and a force switch with its gate at a rail leaked onto VCEN.
+     - serious
+     - VCEN is now forced from OUT, so its switch sees only millivolts outside test mode, and
+       VFORCE may sit at any level from VSS to VDD outside test mode. The count of the whole
+       macro and the leak row are not built.
+     - pending: testmode_macro and vcen_leak.
+   * - D6
+     - The bottom-plate join opened before the summing-node switches, and the benches opened
+       every switch at one instant, so about -6 fC per negative mark reached C1 unseen.
+     - serious
+     - Local delays in the core open the join about 0.4 ns and the VREF and FB sides two gates
+       after the SUM side, the SUM-side transfer switches have half-size dummies, and the
+       transfer bench is driven by the sequencer. A step of the same sign on both marks remains.
+     - transfer at every corner, both signs. The rows are missed (pending: transfer_step_*).
+   * - D7
+     - The Ccen switches opened together while CT floated and left about 3 fC per mark on VCEN,
+       of opposite sign at the two extreme corners.
+     - moderate
+     - Switches of half the size, with half-size dummies on the VCEN side.
+     - The 50-mark run of VCTRL - VCEN is not built; phase bench at every corner.
+   * - D8
+     - Kvco followed the V-to-I resistor and VDD, so K/Kc spread from about 0.15 to 0.25 over
+       the crossings, into the hang-ups of D1.
+     - serious
+     - Kvco is centred at 12.2 MHz/V (K/Kc 0.16). Forced VCO runs read 0.13 to 0.17 at the three
+       corners and at two crossings. The VDD term itself is not removed.
+     - Forced VCO runs (schematic); the model bench at every corner is not built (pending:
+       loop_gain, corner_crossings).
+   * - D9
+     - The VREF flipped follower is a feedback loop on 470 pF with no stability bench.
+     - moderate
+     - A vref_loop bench with its real load and a phase-margin row.
+     - pending: vref_loop.
+   * - D10
+     - The whole sign-off ran out of time on another machine of the same kind: fourteen
+       ngspice processes shared eight cores and the lock corners hit their 90 minutes.
+     - serious
+     - The reference is released at the null at 20.00 MHz 140 symbols ahead of the stretch (at
+       most 0.018 of the band from a fully locked reference, model), the stretch is 180
+       symbols, and a command bench starts a third of the machine's cores as workers (two on
+       eight cores). The final runs keep trtol = 1 with a 0.2 ns step limit, the cheapest
+       measured setting whose numerical period scatter stays well inside the band.
+     - .ci/run on a clean clone; wall time in the design notes.
+   * - D11
+     - The copy line that gives the ideal null is loaded with 0.5 pF while the samplers alone
+       present about 1 pF, about 0.002 UI.
+     - minor
+     - The copy line should take the macro's measured RXIN capacitance.
+     - pending: copy_line_load.
+   * - D12
+     - The Cu unit and the C1 and CT unit differed, so they could not share one array; bench
+       loads in the VCO comments were too large.
+     - minor
+     - One 0.25 pF unit (12.86 um) for Cu, C1 and CT in one array with a dummy ring.
+     - LVS of the drawn core.
+   * - D13
+     - A shorter slow centre alone does not bring the worst lock under 110 symbols: one stretch
+       slips four times in its first 52 symbols at K/Kc 0.19 to 0.25.
+     - serious
+     - As D1: CT/C1, the slow-centre share and the K/Kc window are chosen together from the
+       whole scan, and the VCO is held inside that window (D8).
+     - ``make model``; lock bench on the worst stretch.
+   * - D14
+     - Shortening the runs alone cannot meet the first cost targets, because the reference
+       needs a lead of 120 to 150 symbols when released at the worst phase.
+     - serious
+     - As D10: the reference is released at the null, and the target is a CI time.
+     - .ci/run time.
+   * - D15
+     - A mean over an unwrapped phase fails a third of good runs, since releases near plus or
+       minus 0.5 UI often slip once early and lock on the next null.
+     - serious
+     - As D2: unwrapped inside the window only, mean folded.
+     - Measurement test with one slip before symbol 20.
+   * - D16
+     - A T-switch with its middle node tied low still leaves 0.26 to 0.39 V across the VCEN-side
+       switch.
+     - moderate
+     - As D5: VCEN is forced from OUT.
+     - pending: vcen_leak.
+   * - D17
+     - The 99th percentile of the static mean reaches 0.015 UI at K/Kc 0.25, over its 0.010
+       budget.
+     - moderate
+     - The K/Kc window now ends at 0.19 (D8).
+     - phase bench at every corner.

@@ -13,11 +13,13 @@ frequency drops out of the static phase error.
 
 ## 1 Block diagram
 
-The blocks are hand-written SPICE subcircuits in `cells/`, one block a file.
+The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. The integrator
+core (samplers, OTA, C1, CT, Ccen and their switches) is one leaf cell, `core`, drawn by a
+klayout.db script and simulated from its extraction.
 
 ```
             +------------------- integrator core -------------------------+
- RXIN ----->| track_hold: E and L bottom-plate samplers, Cu = 2 x 0.49 pF   |
+ RXIN ----->| samplers: E and L bottom-plate samplers, Cu = 4 x 0.25 pF     |
             |      | series transfer with sign, skipped on zeros          |
             |      v                                                      |
             |  integrator: ota (two-stage Miller), C1, CT, Ccen ----------+--> VCTRL
@@ -38,7 +40,7 @@ The pins are listed in the table below.
 | RXIN | input | received line, about 0.6 V common mode |
 | VTHP, VTHN | input | slicer thresholds, plus and minus half the received peak |
 | TEST | input | high: loop broken, C1, CT and Ccen preset from VFORCE |
-| VFORCE | input | forced VCO control in test mode |
+| VFORCE | input | forced VCO control in test mode; any level from VSS to VDD outside it |
 | CLKREC | output | recovered 10 MHz clock |
 | DPOS, DNEG | output | sliced symbol, latched once a frame |
 | VCO_OUT | output | VCO square wave for the test-mode counter |
@@ -104,6 +106,8 @@ make lock
 make test
 ```
 
+`make lock` and `make signoff` draw the core first (`make layout`, into `build/layout/`).
+
 CI runs `.ci/run`, which installs the Python packages, builds the counter, runs the tests and
 `signoff run` on every configuration in `signoff/`, and prints the pending list. Other targets
 are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table) and
@@ -112,6 +116,7 @@ are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop d
 | Folder | Contents |
 |---|---|
 | `cells/` | SPICE subcircuits of the blocks and the top level |
+| `layout/` | klayout.db script of the drawn core and the script of its picture |
 | `benches/` | ngspice decks, and the lock and phase command benches |
 | `alotrack/` | line model, test stream and the benches' measurement code (Python) |
 | `model/` | sampled model of the loop |
