@@ -32,6 +32,12 @@ klayout.db script and simulated from its extraction.
  bias: beta multiplier with start-up, VREF --> all blocks      TEST, VFORCE --> preset path
 ```
 
+The drawn core is 175.5 um by 288.7 um (`make layout`, KLayout DRC clean and LVS matched in
+the analog sign-off configuration). The unit-capacitor array with its dummy ring is at the top,
+Ccen in strips at the right and the OTA rows under the summing line.
+
+![Drawn integrator core](doc/core_layout.png)
+
 The pins are listed in the table below.
 
 | Pin | Direction | Function |
