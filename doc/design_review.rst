@@ -188,8 +188,9 @@ list under the name given.
      - moderate
      - ota_loop, ota_settle and transfer run at every level from 0.25 V to 0.95 V in 0.1 V steps,
        which holds each corner's control with 0.1 V either side, and print the worst. The
-       forced points of the release benches now run from 0.25 V. The cascode headroom at the low
-       end is not mended (38 dB at ff_hot and 0.25 V).
+       cascode headroom at the low end is not mended (38 dB at ff_hot and 0.25 V), and the
+       forced points of the release benches still start at 0.35 V, so at ff_hot, where the
+       20 MHz control now lies near 0.3 V, the hold pass extrapolates and takes a second try.
      - The three benches at every corner (schematic and extracted).
    * - D5
      - The testmode bench counted the VCO alone behind an ideal resistor, so the macro's test
