@@ -15,7 +15,8 @@ frequency drops out of the static phase error.
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. The integrator
 core (samplers, OTA, C1, CT, Ccen and their switches) is one leaf cell, `core`, drawn by a
-klayout.db script and simulated from its extraction.
+klayout.db script. Its extraction is judged in the analog configuration; the whole-macro benches
+still simulate its schematic, because with the extraction they no longer fit the CI time.
 
 ```
             +------------------- integrator core -------------------------+
@@ -53,44 +54,34 @@ The pins are listed in the table below.
 
 ## 2 Results
 
-The figures below come from transistor-level schematic simulations in ngspice: no part of the
-macro is drawn yet, so no figure is from an extracted layout. Two runs made them, both on the
-circuits of this commit. The lock figures are from the lock bench run at each corner through
-`signoff sim` once its final runs had the finer time-step control (alotrack design notes, section 2, Design failures); the
-run is named "lock bench runs" below. The other figures are from an earlier local run of the
-whole sign-off on the same circuits ("local sign-off run"). K/Kc is from the sampled-loop model
-at nominal values.
+The loop values changed in this revision (C1 0.25 pF, CT 1.5 pF, Cu 1.0 pF, Ccen 14.25 pF, Kvco
+12.2 MHz/V), chosen from the model's scan of the whole stream (alotrack design notes, section 1).
+The figures below come from three runs. The "clean-clone run" is `.ci/run` on a fresh clone of
+this revision's circuits with the core simulated extracted (capacitance only); the "block runs"
+are `signoff sim` runs of single benches on the schematic, with C1 still of two units; "model"
+is `make model`. The lock bench has not yet been read on these circuits: the figures of the first
+landing (75, 68 and 75 symbols) were read on other capacitors and on an easier stretch, and no
+longer stand.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Decision errors after symbol 150 (lock) | 0 | 0 | 0 | 0 | met | lock bench runs, schematic |
-| VCTRL settling, worse release against the reference (symbols) | at most 150 | 75 | 68 | 75 | met | lock bench runs, schematic |
-| Sampling-phase settling (symbols) | at most 150 | 21 | 19 | 22 | met | lock bench runs, schematic |
-| Lock time (symbols, worse of VCTRL and phase) | at most 150 | 75 | 68 | 75 | met | lock bench runs, schematic |
-| Power after lock (mW) | at most 2 at tt | 0.46 | 0.32 | 0.71 | met | lock bench runs, schematic |
-| Release phase, set to -0.50 UI by the model (UI) | within 0.02 | -0.503 | -0.501 | -0.500 | met | lock bench runs, schematic |
-| Held frequency of the fast release (MHz) | 20.20 +/- 0.02 | 20.212 | 20.200 | 20.200 | met | lock bench runs, schematic |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0057 | 0.0108 | 0.0093 | met | local sign-off run, schematic |
-| Static phase error, 8 fixed-seed mismatch samples at tt (UI) | at most 0.04 | 0.0004 to 0.0135 | | | met | local sign-off run, schematic |
-| OTA settling to 0.2% (ns) | at most 20 | 12.3 | 17.4 | 10.6 | met | local sign-off run, schematic |
-| OTA loop phase margin (deg) | at least 60 | 71.3 | 78.8 | 63.9 | met | local sign-off run, schematic |
-| OTA loop crossover (MHz) | at least 85 at ss_cold | 135.8 | 88.4 | 196.8 | met | local sign-off run, schematic |
-| V-to-I loop phase margin (deg) | at least 60 | 69.9 | 74.3 | 65.1 | met | local sign-off run, schematic |
-| Bias start-up, worst of 1, 10 and 100 us ramps (us) | at most 2 | 1.49 | 1.54 | 1.54 | met | local sign-off run, schematic |
-| Bias working current (uA) | 5 to 20 | 9.87 | 7.23 | 14.92 | met | local sign-off run, schematic |
-| Test-mode frequency error, counter against transient (%) | at most 1 | 0.097 | 0.033 | 0.065 | met | local sign-off run, schematic |
-| Counted frequency at VFORCE = 0.6 V (MHz) | | 20.00 | 18.07 | 23.07 | record | local sign-off run, schematic |
-| Kvco from the two counts (MHz/V) | | 14.8 | 14.7 | 14.2 | record | local sign-off run, schematic |
-| Worst output step of a transfer with VE = VL (mV) | +/- 1.7 | 0.13 | 0.74 | -0.74 | met | local sign-off run, schematic |
-| K/Kc (model, nominal values) | 0.15 to 0.5 | 0.19 | | | open (no model bench) | design model (`make model`) |
-| Counter RTL bench failures, reset-test unknown outputs | 0, 0 | 0, 0 | | | met | counter benches and flow, RTL and routed gates |
-| Counter flow: route violations, slack slow / fast (ns) | 0, at least 0 | 0, 0.52 / 0.10 | | | met | counter benches and flow, RTL and routed gates |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0104 | 0.0199 | 0.0203 | met | clean-clone run, extracted |
+| Static phase error, mismatch samples 1 and 2 at tt (UI) | at most 0.04 | 0.0127, 0.0181 | | | met | clean-clone run, extracted |
+| Phase window: decision errors, frame faults | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | clean-clone run, extracted |
+| Phase window: frame rate against 10 MBd (%) | at most 0.1 | 0.027 | 0.017 | 0.034 | met | clean-clone run, extracted |
+| Phase window: spread (UI rms) | at most 0.1 | 0.013 | 0.013 | 0.013 | met | clean-clone run, extracted |
+| K/Kc from the forced points | 0.13 to 0.19 (scan window) | 0.158 | 0.178 | 0.142 | inside | clean-clone run, extracted |
+| Lock, decision errors, power | see limits | | | | not read | |
+| OTA settling to 0.2%, worse mark sign (ns) | at most 20 | 23.3 | 30.1 | 27.5 | missed | block runs, schematic |
+| OTA settling, analog configuration (ns) | at most 20 | 9.7 | 22.0 | | missed | analog sign-off, extracted |
+| OTA loop phase margin, worst level (deg) | at least 60 | 66.2 | 71.1 | 60.3 | met | block runs, schematic |
+| Worst transfer step with VE = VL (mV) | +/- 1.7 | -4.6 | -4.1 | -5.3 | missed | block runs, schematic |
+| V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | block runs, schematic |
+| Summing-node wiring (fF) | 10 budgeted | 33.6 | | | over | extraction of the drawn core |
+| Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | analog sign-off and Magic DRC bench |
+| Worst scanned lock reading, K/Kc 0.13 to 0.19 (symbols) | at most 120 | 110 to 120 | | | met | model |
 
-Each release is read against the locked reference symbol by symbol. The VCTRL difference stays
-inside its 0.67 mV band (5% of the 13.3 mV step between the forced controls at tt) from symbol
-75 at tt and ff_hot and 68 at ss_cold; the noise-free sampled model gives 75 and 79 symbols for
-the two releases at nominal values. Read on a single run, VCTRL never settles into that band,
-because the data pattern moves it by 15 to 47 mV from mark to mark (alotrack architecture, section 4, Loop budget).
+Every row not met, and every part not built, stands in `signoff/pending` with its reason.
 
 ## 3 Sign-off
 
