@@ -351,6 +351,18 @@ the lock bench's final runs at trtol = 1. On 8 cores that fits inside the 120 mi
 2-core machine it does not, and the eight mismatch samples of phase alone then take about an
 hour.
 
+Measured in a clean-clone run of ``.ci/run`` on 8 cores with the extracted core in every
+whole-macro bench (lock benches with two workers, eleven ngspice processes at first): the lock
+bench's forced points and hold passes took 9 min at tt and 16 min at ss_cold and ff_hot, where
+the 20 MHz control lies outside the forced points and the hold pass took a second try; each phase
+run took 44 to 49 min, against 15 to 27 min for the schematic core in the first landing, so
+every whole-macro run costs about twice as much extracted. Projected from those times the whole
+run would have ended after about 115 min, against the 120 min of CI, so the models configuration
+now simulates the core's schematic. A lock run at tt on the circuits of the first landing, with
+the 140-symbol lead of this revision's model lengths replaced by 120 and two workers beside the
+other work of the machine, took 37 min: 26 min for the reference and 16 and 18 min for the two
+releases one after the other.
+
 4 Lock readings
 ===============
 

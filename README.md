@@ -110,6 +110,13 @@ CI runs `.ci/run`, which installs the Python packages, builds the counter, runs 
 are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table) and
 `make signoff`.
 
+The last complete `.ci/run` on 8 cores took 69 minutes (first landing, schematic core, the
+longer lock runs of then). A clean-clone run of this revision with the extracted core in every
+whole-macro bench needed 44 to 49 minutes for each phase run and was stopped unfinished, about
+115 minutes from its end by projection; the schematic core, as now configured, has not been timed
+on the whole run. On 2 cores the whole sign-off (about 450 core-minutes) does not fit the
+120 minutes of CI.
+
 | Folder | Contents |
 |---|---|
 | `cells/` | SPICE subcircuits of the blocks and the top level |
