@@ -358,9 +358,9 @@ the 20 MHz control lies outside the forced points and the hold pass took a secon
 run took 44 to 49 min, against 15 to 27 min for the schematic core in the first landing, so
 every whole-macro run costs about twice as much extracted. Projected from those times the whole
 run would have ended after about 115 min, against the 120 min of CI, so the models configuration
-now simulates the core's schematic. A lock run at tt on the circuits of the first landing, with
-the 140-symbol lead of this revision's model lengths replaced by 120 and two workers beside the
-other work of the machine, took 37 min: 26 min for the reference and 16 and 18 min for the two
+now simulates the core's schematic. A lock run at tt on the circuits of the first landing, with a
+120-symbol lead, the 180-symbol stretch and two workers beside the other work of the machine,
+took 37 min: 26 min for the reference and 16 and 18 min for the two
 releases one after the other.
 
 4 Lock readings
