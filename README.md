@@ -66,6 +66,7 @@ longer stand.
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
 | Static sampling-phase error (UI) | at most 0.04 | 0.0104 | 0.0199 | 0.0203 | met | clean-clone run, extracted |
+| Static sampling-phase error, core schematic as now configured (UI) | at most 0.04 | 0.0208 | | | met | phase bench at tt through `signoff sim`, schematic |
 | Static phase error, mismatch samples 1 and 2 at tt (UI) | at most 0.04 | 0.0127, 0.0181 | | | met | clean-clone run, extracted |
 | Phase window: decision errors, frame faults | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | clean-clone run, extracted |
 | Phase window: frame rate against 10 MBd (%) | at most 0.1 | 0.027 | 0.017 | 0.034 | met | clean-clone run, extracted |
