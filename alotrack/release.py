@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from alotrack import line, macro, measure, stream
+from alotrack import line, macro, measure
 from alotrack.macro import BenchError, Stream, Transient
 from model import loop as model
 
@@ -81,11 +81,10 @@ def aligned_stream(symbols, release_symbol, first_centre, null, phase):
     return Stream(symbols[first:], shift), before
 
 
-def loop_ratio(forces, frequencies):
+def loop_ratio(loop, kd, forces, frequencies):
     """K/Kc of this corner: the model's capacitors and Kd with the VCO gain of the forced points."""
-    loop, _, _, kd, _ = model.nominal()
-    kvco = measure.gain_at(VCO_HZ, forces, frequencies)
-    return loop.transfer_gain * kd * kvco / line.BAUD / loop.kc
+    measured = replace(loop, kvco=measure.gain_at(VCO_HZ, forces, frequencies))
+    return measured.k(kd) / measured.kc
 
 
 def chosen_stretch(ratio):
@@ -103,9 +102,9 @@ def chosen_stretch(ratio):
 def prepare(corner, targets, workers=1):
     """What every release bench does first: forced points and the corner's K/Kc, the model's
     worst stretch and release phase there, then the hold pass."""
+    loop, _, _, kd, symbols = model.nominal()
     forces, frequencies = forced_points(corner, workers)
-    ratio = loop_ratio(forces, frequencies)
+    ratio = loop_ratio(loop, kd, forces, frequencies)
     start, phase = chosen_stretch(ratio)
     settings, held, firsts, null = hold_pass(corner, targets, forces, frequencies, workers)
-    return Preparation(start, stream.symbols(model.STREAM_LENGTH), phase, ratio,
-                       settings, held, firsts, null)
+    return Preparation(start, symbols, phase, ratio, settings, held, firsts, null)
