@@ -188,13 +188,16 @@ xct6   CTB   CTA   cap_cmim w=12.86u l=12.86u
 * the well on VDD the body effect leaves the gate nearly off around 0.6 V at
 * ss_cold. The SUM side opens first and the FB side two gates later, so the
 * FB-side charge stays on the floating CT and not on C1. The SUM dummy is
-* driven one gate after its switch has opened.
+* driven one gate after its switch has opened. It is far smaller than half
+* of xctb: when xctb opens, C1 alone is left on SUM, most of its channel
+* charge goes to CTB, and a half-size dummy took back enough from SUM to
+* leave -7.5 mV on every mark.
 xctin  CTA    CTID   FB     VSS  sg13_lv_nmos w=8u   l=0.13u        $ 8u: transfer at ss_cold
 xctip  CTA    CTIBD  FB     FB   sg13_lv_pmos w=16u  l=0.13u        $ 16u: transfer at ss_cold
 xctb   SUM    CTI    CTB    VSS  sg13_lv_nmos w=4u   l=0.13u ng=2   $ 4u: near VREF, NMOS alone
 xctind CTA    CTIBD  CTA    VSS  sg13_lv_nmos w=4u   l=0.13u        $ half of xctin
 xctipd CTA    CTID   CTA    FB   sg13_lv_pmos w=8u   l=0.13u        $ half of xctip
-xctbd  SUM    CTIN   SUM    VSS  sg13_lv_nmos w=2u   l=0.13u        $ half of xctb
+xctbd  SUM    CTIN   SUM    VSS  sg13_lv_nmos w=0.7u l=0.13u        $ 0.7u: centres the mark step
 
 * local delays of the CT phases
 xctinn CTIN   CTI    VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 10 fF

@@ -191,7 +191,7 @@ ROWS = [
         mos("xsef",   "nmos", 6,    0.13, 2, "SUM",  "XEF",  "TE",   "VSS"),
         mos("xsefd",  "nmos", 3,    0.13, 1, "SUM",  "XEFB", "SUM",  "VSS"),
         mos("xctb",   "nmos", 4,    0.13, 2, "SUM",  "CTI",  "CTB",  "VSS"),
-        mos("xctbd",  "nmos", 2,    0.13, 1, "SUM",  "CTIN", "SUM",  "VSS"),
+        mos("xctbd",  "nmos", 0.7,  0.13, 1, "SUM",  "CTIN", "SUM",  "VSS"),
         mos("xhold",  "nmos", 0.5,  0.13, 1, "SUM",  "T2",   "VREF", "VSS"),
         mos("xslfd",  "nmos", 3,    0.13, 1, "SUM",  "XLFB", "SUM",  "VSS"),
         mos("xslf",   "nmos", 6,    0.13, 2, "SUM",  "XLF",  "TL",   "VSS"),
