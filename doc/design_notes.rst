@@ -262,17 +262,41 @@ seen in schematic simulations at the corner named.
      - VCEN was left 9 mV above the force at release, because it was let go only after the output
        stage woke and drove its full current into the force path (transfer, tt).
      - VCEN is let go with SUM, before the enable.
-   * - core (open)
-     - A step of the same sign on both marks, -3 to -5 mV (transfer, every corner, C1 of two
-       units): bottom-plate charge left on the joined plates gives about -2 mV, and SUM-side
-       charge after CT opens lands on C1 alone.
-     - Not mended. Next: retune the SUM and bottom-plate dummies, or smaller bottom-plate
-       switches on faster edges.
+   * - core
+     - A step of the same sign on both marks, -3 to -5 mV with C1 of two units and -6.4 to
+       -7.8 mV with one (transfer, tt). A one-case run split it into -3.6 mV when the switches
+       close and -3.9 mV when they open. When xctb opens, C1 alone is left on SUM and most of
+       its channel charge goes to CTB, so the half-size SUM dummy took back about 1 fC too much.
+       With no dummy the step was +3.4 to +4.8 mV at tt and +4.8 to +5.8 mV at ff_hot.
+     - The CT summing-side dummy cut from 2 um to 0.7 um. The transfer bench then read -0.57 to
+       +0.86 mV at tt, -1.19 to +0.57 mV at ss_cold and +0.82 to +0.97 mV at ff_hot (schematic,
+       ``signoff sim``), inside the 1.7 mV rows.
    * - OTA (open)
      - Negative marks settle in 20 to 30 ns against 10 to 21 ns for positive ones; at ss_cold and
        0.95 V the cascode node falls to 85 mV while the driver slews and OUT undershoots 29 mV
-       (ota_settle, schematic).
-     - Not mended: output-stage headroom and bias.
+       (ota_settle, schematic, C1 of two units).
+     - First attempt: the cascode headroom was traced, not mended.
+   * - ota_settle bench
+     - With C1 of one unit the bench still expected the gain of two units (0.25 in place of
+       0.286), so every case stopped on its own 5% step check.
+     - The step is checked against 0.5 pF over 1.75 pF.
+   * - OTA (open)
+     - Second attempt, C1 of one unit (ota_settle, schematic): the worst case is 23.2 ns at tt
+       and 29.6 ns at ss_cold, every one a negative mark, while positive marks settle in 8.6 to
+       14.3 ns at tt and 15.6 to 21.3 ns at ss_cold. With VREF from an ideal source the worst
+       ss_cold case (0.95 V, negative mark) settled in 16 ns: the tail is VREF recovering from
+       the sampler's charge, which the flipped follower sinks fast and sources slowly, and
+       about 0.27 of the VREF excursion shows in OUT - VREF. At ff_hot the bench stops on its
+       step check: a negative mark at 0.25 V steps 0.162 V against 0.171 V. The step read inside
+       the held transfer carries the charge of the closing switches (about -5 mV at tt and -9 mV
+       at ff_hot, one-case runs), which the opening switches return, so rising steps read low
+       and falling steps high by that amount.
+     - Third attempt, one-case runs at ss_cold: twice the VREF decoupling (880 x 10u/10u) brought
+       the 0.95 V negative mark from 29.5 ns to 17.1 ns, and eight tail units in place of six
+       brought the 0.75 V positive mark from 21.2 ns to 20.0 ns. Neither was taken: the row
+       would still miss at ss_cold on positive marks, the pair current raises the crossover of
+       the loop whose ff_hot margin is 60.3 degrees, and the decoupling would grow by 0.044 mm2.
+       The row stays open (signoff/pending).
    * - core layout
      - The nulling resistor's segments overlapped and shorted X to Z, because the rsil PCell's
        SegmentSpacing is the pitch and not the gap (LVS).
