@@ -100,8 +100,8 @@ def received(symbols, times, pulse, first_launch=0.0):
     return out
 
 
-def spice_ladder(name, source, far, vss="0", receiver=False):
-    """SPICE lines of the line from a source node through 50 ohm to `far`, receiver load optional."""
+def spice_ladder(name, source, far, vss="0", receiver=None):
+    """SPICE lines of the line from a source node through 50 ohm to `far`, receiver load in F optional."""
     r = LINE_OHM / SECTIONS
     c = LINE_FARAD / SECTIONS
     nodes = [f"{name}_n{k}" for k in range(SECTIONS)]
@@ -113,5 +113,5 @@ def spice_ladder(name, source, far, vss="0", receiver=False):
         lines.append(f"C{name}_{k} {node} {vss} {c:.6g}")
         left = node
     if receiver:
-        lines.append(f"C{name}_rx {far} {vss} {RECEIVER_FARAD:.6g}")
+        lines.append(f"C{name}_rx {far} {vss} {receiver:.6g}")
     return lines

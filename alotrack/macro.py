@@ -22,6 +22,10 @@ RELEASE    = (START_US + HOLD_US) * 1e-6
 TEST_EDGE  = 0.2e-9
 COPY_LAUNCH = 0.2e-6   # isolated pulse on the copy of the line
 
+# The copy line carries the load that the running macro presents at RXIN (rxin_load bench,
+# 2.41 pF at tt on the schematic), so its null is the one the macro's own line would give.
+COPY_LOAD_FARAD = 2.41e-12
+
 # A series supply resistance stalled the time step at the vdd node, so the supply is ideal.
 # With a 0.5 ns step limit the solver stepped across the VCO output edges and then stalled,
 # reporting the bias core's nodes, under gear and trap alike. A 0.2 ns limit resolves the
@@ -138,7 +142,7 @@ def deck(corner, run):
               f"{COPY_LAUNCH + line.EDGE:.6e} {line.COMMON_MODE + line.MARK_VOLTS} "
               f"{COPY_LAUNCH + line.UI:.6e} {line.COMMON_MODE + line.MARK_VOLTS} "
               f"{COPY_LAUNCH + line.UI + line.EDGE:.6e} {line.COMMON_MODE})"]
-    lines += line.spice_ladder("copy", "copy_tx", "copy_rx", receiver=True)
+    lines += line.spice_ladder("copy", "copy_tx", "copy_rx", receiver=COPY_LOAD_FARAD)
     test_points = [(0.0, vdd)]
     if run.release is not None:
         test_points += [(run.release, vdd), (run.release + TEST_EDGE, 0.0)]

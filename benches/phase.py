@@ -41,6 +41,7 @@ def main():
         "stream_start": prep.start,
         "release_phase_set_ui": prep.phase,
         "null_ui": null / line.UI,
+        "copy_load_pf": macro.COPY_LOAD_FARAD * 1e12,
     }
     macro.print_figures(figures)
 
