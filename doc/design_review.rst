@@ -181,7 +181,9 @@ list under the name given.
      - serious
      - ota_settle holds the transfer 225 ns for its final value, fails when the step is more than
        5% from (Cu/2)(VL - VE)/(C1 + CT), runs both signs and is driven by the sequencer cell.
-     - ota_settle at every corner. The row is missed on this bench (pending: ota_settling).
+     - ota_settle at every corner. The row is missed on this bench (23.2 ns at tt, 29.6 ns at
+       ss_cold), and at ff_hot the bench stops on its step check (pending: ota_settling).
+       Three attempts are in the design notes, section 2.
    * - D4
      - The OTA benches held the output near 0.6 V, while the 20 MHz control lies from about
        0.26 V to 0.73 V over corners and crossings, where the loop gain falls to 38 dB.
@@ -206,8 +208,10 @@ list under the name given.
      - serious
      - Local delays in the core open the join about 0.4 ns and the VREF and FB sides two gates
        after the SUM side, the SUM-side transfer switches have half-size dummies, and the
-       transfer bench is driven by the sequencer. A step of the same sign on both marks remains.
-     - transfer at every corner, both signs. The rows are missed (pending: transfer_step_*).
+       transfer bench is driven by the sequencer. The CT summing-side dummy is cut to 0.7 um,
+       which removed a step of the same sign on both marks.
+     - transfer at every corner, both signs: -1.19 to +0.97 mV over the three corners
+       (schematic).
    * - D7
      - The Ccen switches opened together while CT floated and left about 3 fC per mark on VCEN,
        of opposite sign at the two extreme corners.
@@ -241,8 +245,10 @@ list under the name given.
      - The copy line that gives the ideal null is loaded with 0.5 pF while the samplers alone
        present about 1 pF, about 0.002 UI.
      - minor
-     - The copy line should take the macro's measured RXIN capacitance.
-     - pending: copy_line_load.
+     - The copy line takes the RXIN capacitance of the running macro, 2.41 pF at tt, which the
+       rxin_load bench measures at 2 MHz with the samplers switching.
+     - rxin_load at every corner with a project row (2.0 to 2.8 pF); the phase bench prints the
+       copy line's load.
    * - D12
      - The Cu unit and the C1 and CT unit differed, so they could not share one array; bench
        loads in the VCO comments were too large.
