@@ -54,7 +54,6 @@ save v(dpos) v(dneg)
 
 let lo = vector(2)*0 - 0.06
 let hi = vector(2)*0 + 0.06
-let decision = vector(2)
 let failed = 0
 let half_peak_mv = vector(2)
 

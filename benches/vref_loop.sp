@@ -18,10 +18,10 @@ xmvco ibv ibv vdd vdd sg13_lv_pmos w=4u l=2u
 * ------------------------------------------------------------------------------
 * Estimated macro load on VREF
 * ------------------------------------------------------------------------------
-* both Cu tracking through top-plate switch, bottom-plate switch and line
+* both Cu tracking in H4, through their switches and the line
 rcu   vref cu 700
 ccu   cu   0  2p
-* CT share onto Ccen through xcsb
+* CT sharing onto Ccen in H4, through xcsb
 rct   vref ct 2k
 cct   ct   0  1.5p
 * OTA gate, switch junctions and wiring
