@@ -6,7 +6,6 @@ ota_settle  full-scale transfer settling of the integrator core
 * case parameters, set again by the analysis for each run
 * level: forced control; mark: +1 or -1; rise: +1 when OUT steps up
 .param level=0.25 mark=1 rise=1
-.param gain=0.25
 .param swing={-0.6*rise*mark}
 .param vearly={0.6 - swing/2} vlate={0.6 + swing/2}
 
@@ -143,9 +142,9 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
       quit 1
     end
 
-    * step against (Cu/2)(VL - VE)/(C1 + CT)
+    * step against (Cu/2)(VL - VE)/(C1 + CT), a gain of 0.286 with C1 of one unit
     let step = (v_final - r_final) - (v_start - r_start)
-    let expected = 0.25*0.6*up
+    let expected = 0.286*0.6*up
     let error_pct = 100*abs(step/expected - 1)
     if error_pct > 5
       echo "Error: step at level $lv, mark $mk is $&step V, expected $&expected V"
