@@ -10,7 +10,7 @@ BUILD   := build
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl layout layout-image lock bench test model model-check transfer signoff pending clean
+.PHONY: all deps rtl layout layout-image lock bench test model model-check transfer crossings signoff pending clean
 
 all: rtl
 
@@ -71,6 +71,41 @@ model-check: deps rtl
 	    name=$$(echo $$stretch | tr ',' '_'); \
 	    ALOTRACK_STRETCH=$$stretch signoff sim $(CONFIG) lock --corner tt \
 	        > $(BUILD)/model-check/lock_$$name.txt 2>&1 || status=1; \
+	done; \
+	exit $$status
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner crossings (outside CI)
+# ------------------------------------------------------------------------------
+
+CROSSINGS        := crossings/crossings.toml
+CROSSING_CORNERS ?= ss_cold_low ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := transfer ota_settle ota_loop vco_vi_loop startup
+AT_startup       := ramp=1u ramp=10u ramp=100u
+
+# Two simulations at a time: two benches, each through its corners in turn. Runs of one
+# bench share signoff's run folder, so they must never overlap, and each 'at' value is run
+# on its own because signoff would start them all at once.
+crossings:
+	mkdir -p $(BUILD)/crossings
+	$(MAKE) -k -j2 $(CROSSING_BENCHES:%=crossings-%); \
+	status=$$?; \
+	cat $(BUILD)/crossings/*/*.txt > $(BUILD)/crossings/summary.txt; \
+	exit $$status
+
+crossings-%:
+	mkdir -p $(BUILD)/crossings/$*
+	status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	    for at in $(or $(AT_$*),none); do \
+	        if [ $$at = none ]; then option=; run=$$corner; \
+	        else option="--at $$at"; run=$${corner}_$$(echo $$at | tr = _); fi; \
+	        start=$$(date +%s); \
+	        signoff sim $(CROSSINGS) $* --corner $$corner $$option \
+	            > $(BUILD)/crossings/$*/$$run.txt 2>&1 || status=1; \
+	        echo "$* $$run: $$(( $$(date +%s) - start )) s" >> $(BUILD)/crossings/$*/$$run.txt; \
+	        cp -r $(BUILD)/signoff/crossings.sim.$*/spec/$*/. $(BUILD)/crossings/$*/; \
+	    done; \
 	done; \
 	exit $$status
 
