@@ -85,7 +85,8 @@ AT_startup       := ramp=1u ramp=10u ramp=100u
 
 # Two simulations at a time: two benches, each through its corners in turn. Runs of one
 # bench share signoff's run folder, so they must never overlap, and each 'at' value is run
-# on its own because signoff would start them all at once.
+# on its own because signoff would start them all at once. The testmode bench is left out,
+# at about 15 min a run.
 crossings:
 	mkdir -p $(BUILD)/crossings
 	$(MAKE) -k -j2 $(CROSSING_BENCHES:%=crossings-%); \
