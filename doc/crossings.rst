@@ -53,8 +53,8 @@ corner as reference.
 
 Every bench converged and measured every case at every crossing, and no block stopped working.
 The rows that miss at the crossings (ota_settling and the four transfer_step rows) miss at the
-three sign-off corners too, by the same mechanisms, and stand in ``signoff/pending``. Every other
-row holds at every crossing.
+three sign-off corners too, in the same way, and stand in ``signoff/pending``. Every other row
+holds at every crossing.
 
 2 Results
 =========
@@ -317,6 +317,59 @@ bias_startup row allows at most 2 us, and the bias_current row asks for 5 to 20 
 VREF sets the 1 us figures, because its decoupling is charged by its follower. The bias current
 alone settles in 0.71 to 0.80 us.
 
+2.6 Test-mode count
+-------------------
+
+The testmode bench forces the VCO through 1 kohm at 0.6 V and 0.7 V and counts its output with
+the test-mode counter through d_cosim. The testmode_frequency row allows at most 1% between the
+counted frequency and the frequency read from the transient edges. Because a run takes 13 to 20
+min, the bench is not part of ``make crossings``; its crossing figures come from the run
+"signoff sim crossings/crossings.toml testmode -j 2, schematic, 2026-12-23".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count error (%)
+     - Counted at 0.6 V (MHz)
+     - Counted at 0.7 V (MHz)
+     - Kvco from the count (MHz/V)
+     - testmode_frequency
+   * - tt
+     - 0.17
+     - 19.87
+     - 21.20
+     - 12.9
+     - met
+   * - ss_cold_low
+     - 0.17
+     - 19.67
+     - 21.07
+     - 13.5
+     - met
+   * - ff_hot_low
+     - 0.06
+     - 25.33
+     - 26.67
+     - 13.0
+     - met
+   * - ss_bcs
+     - 0.17
+     - 22.80
+     - 24.27
+     - 14.2
+     - met
+   * - ff_wcs
+     - 0.37
+     - 17.33
+     - 18.33
+     - 9.7
+     - met
+
+At ff_wcs the gain between 0.6 V and 0.7 V is 25% below its tt value, and 20 MHz lies above
+0.7 V. The K/Kc of this crossing has not been read with the forced points of the lock bench, so
+whether it stays inside the 0.13 to 0.19 window of the loop model is open.
+
 3 Run times
 ===========
 
@@ -344,6 +397,8 @@ each through its crossings in turn. The table gives the wall time of each run.
    * - startup, each ramp
      - 1 to 6 s
      - 1 to 6 s
+   * - testmode
+     - 13.5 to 20.2 min
+     - 15.4 min
 
-The whole target took 38 min. The testmode bench is left out of it, because it took 15.4 min at
-tt alone.
+The whole target took 38 min, and the four testmode runs another 34 min, two at a time.
