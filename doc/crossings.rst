@@ -52,8 +52,8 @@ corner as reference.
      - wcs
 
 Every bench converged and measured every case at every crossing, and no block stopped working.
-The rows that miss at the crossings (ota_settling and the four transfer_step rows) miss at the
-three sign-off corners too, in the same way, and stand in ``signoff/pending``. Every other row
+The rows that miss at the crossings (ota_settling and the four transfer_step rows) also miss at
+tt in the reference runs, in the same way, and stand in ``signoff/pending``. Every other row
 holds at every crossing.
 
 2 Results
