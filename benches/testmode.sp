@@ -1,52 +1,101 @@
-test mode frequency count against transient edges
+test mode count of the whole macro against its frequency after release
 * ------------------------------------------------------------------------------
-* testmode.sp  forced VCO counted by the test-mode counter
+* testmode.sp  forced macro counted, then released onto a quiet line
 * ------------------------------------------------------------------------------
 
-* ------------------------------------------------------------------------------
-* Supply and bias
-* ------------------------------------------------------------------------------
-vdd   vdd 0 {vdd}
-xbias vdd 0 ibo ibv vref bias
-* OTA reference input, estimated as its diode-connected PMOS
-xmota ibo ibo vdd vdd sg13_lv_pmos w=4u l=2u
-* estimated VREF load
-cvr   vref 0 20f
+.include $ROOT/cells/slicer.spice
+.include $ROOT/cells/alotrack.spice
+
+.options method=trap reltol=1e-3 itl4=100 abstol=1e-10 vntol=1e-5 xtrtol=7
+
+* ngspice cuts trtol to 1 when XSPICE devices are present, which nearly
+* doubles the run time. xtrtol keeps the 7 of the other whole-macro runs,
+* whose edge scatter averages out over the window.
 
 * ------------------------------------------------------------------------------
-* Forced control
+* Timing
 * ------------------------------------------------------------------------------
-* 1 kohm stands for the test-mode switch from the VFORCE pin.
-vforce vfs 0 pwl(0 0.6 16.9u 0.6 16.95u 0.7)
-rforce vfs vctrl 1k
-* estimated wire load
-cw    vctrl 0 20f
-* estimated integrator load, C1 with SUM held at VREF
-cc1   vctrl vref 0.5p
+* The counter window is 150 REF_CLK cycles. The tester's reference runs at
+* 20 MHz here and not at 10 MHz, which halves the window to 7.5 us and the
+* run time, and leaves a resolution of one count in about 150 (0.67%).
+* START edges lie midway between REF_CLK edges for any tref that divides
+* 50 ns.
+.param tref=50n
+.param window={150*tref}
+.param tstart1={1.2u + tref/2}
+.param trelease1={tstart1 + 3*tref + window + 0.25u}
+.param tforce2={trelease1 + 0.6u}
+.param tstart2={tstart1 + 153*tref + 1.6u}
+.param trelease2={tstart2 + 3*tref + window + 0.25u}
+.param tlow={trelease2 + 0.6u}
+.param thigh={tlow + 0.35u}
+.param tend={thigh + 0.35u}
+
+* timing for the control section
+.csparam window={window}
+.csparam t_release1={trelease1}
+.csparam t_release2={trelease2}
+.csparam t_high={thigh}
+.csparam t_end={tend}
 
 * ------------------------------------------------------------------------------
-* VCO
+* Macro
 * ------------------------------------------------------------------------------
-xvco  vdd 0 vctrl ibv p1 p2 vout vco
-* estimated sequencer input and wire load on each phase
-cp1   p1 0 220f
-cp2   p2 0 220f
-* estimated pin and counter load
-co    vout 0 50f
-.ic v(xvco.r1)=0
+* The supply ramps up from zero because the operating point of the full
+* supply failed at ss_cold with the counter in the deck.
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+xdut vdd 0 rxin vthp vthn test vforce clkrec dpos dneg vco_out alotrack
+
+* quiet line at the common mode
+vtx   tx 0 0.6
+rline  tx line_a 50
+rline0 line_a line_n0 100
+cline0 line_n0 0 52.75p
+rline1 line_n0 line_n1 100
+cline1 line_n1 0 52.75p
+rline2 line_n1 line_n2 100
+cline2 line_n2 0 52.75p
+rline3 line_n2 rxin 100
+cline3 rxin 0 52.75p
+
+* slicer thresholds at half the received peak of 0.329 V
+vthp  vthp_src 0 0.7644
+rthp  vthp_src vthp 1k
+cthp  vthp 0 1p
+vthn  vthn_src 0 0.4356
+rthn  vthn_src vthn 1k
+cthn  vthn 0 1p
+
+* next-stage loads
+cclkrec clkrec 0 20f
+cdpos   dpos 0 20f
+cdneg   dneg 0 20f
+cvco    vco_out 0 20f
 
 * ------------------------------------------------------------------------------
-* Tester signals
+* Tester drivers
 * ------------------------------------------------------------------------------
-* REF_CLK rises at every multiple of 100 ns. Each START edge lies midway
-* between two of them, so the window opens on the third REF_CLK edge after it.
-vref_src rsrc 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
-rref     rsrc ref_clk 50
+* 50 ohm drivers with 2 pF of pad, ESD and wiring on each pin
+vtest   test_src 0 pwl(0 {vdd} {trelease1} {vdd} {trelease1 + 1n} 0 {tforce2} 0
++                      {tforce2 + 1n} {vdd} {trelease2} {vdd} {trelease2 + 1n} 0
++                      {tlow} 0 {tlow + 1n} {vdd})
+rtest   test_src test 50
+ctest   test 0 2p
+vforce  force_src 0 pwl(0 0.6 {tforce2 + 10n} 0.6 {tforce2 + 20n} 0.7
++                       {tlow + 10n} 0.7 {tlow + 20n} 0.25 {thigh} 0.25 {thigh + 10n} 0.95)
+rforce  force_src vforce 50
+cforce  vforce 0 2p
+
+* reference clock, reset and start
+vref_src ref_src 0 pulse(0 {vdd} 0 1n 1n {tref/2 - 1n} {tref})
+rref     ref_src ref_clk 50
 cref     ref_clk 0 1p
 vrst     rstsrc 0 pwl(0 0 0.25u 0 0.252u {vdd})
 rrst     rstsrc rst_n 50
 crst     rst_n 0 1p
-vstart   stsrc 0 pwl(0 0 1.05u 0 1.052u {vdd} 2.05u {vdd} 2.052u 0 17.45u 0 17.452u {vdd} 18.45u {vdd} 18.452u 0)
+vstart   stsrc 0 pwl(0 0 {tstart1} 0 {tstart1 + 2n} {vdd} {tstart1 + 1u} {vdd}
++                    {tstart1 + 1.002u} 0 {tstart2} 0 {tstart2 + 2n} {vdd}
++                    {tstart2 + 1u} {vdd} {tstart2 + 1.002u} 0)
 rstart   stsrc start 50
 cstart   start 0 1p
 
@@ -57,12 +106,11 @@ cstart   start 0 1p
 .model to_logic  adc_bridge in_low=0.6 in_high=0.6
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=0.2n t_fall=0.2n
 
-abin  [rst_n ref_clk vout start] [rst_d ref_d vco_d start_d] to_logic
+abin  [rst_n ref_clk vco_out start] [rst_d ref_d vco_d start_d] to_logic
 acnt  [rst_d ref_d vco_d start_d]
 +     [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done_d] counter
 about [q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 done_d]
 +     [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done] to_analog
-* estimated tester load on the count outputs
 rl0 c0 0 100k
 rl1 c1 0 100k
 rl2 c2 0 100k
@@ -75,7 +123,7 @@ rl8 c8 0 100k
 rl9 c9 0 100k
 rld done 0 100k
 
-.save v(vout) v(ref_clk) v(start) v(done) v(vctrl)
+.save v(vco_out) v(ref_clk) v(start) v(done) v(vforce) v(xdut.vctrl) v(xdut.xcore.vcen)
 +     v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9)
 
 * ------------------------------------------------------------------------------
@@ -83,40 +131,45 @@ rld done 0 100k
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-tran 0.5n 33.35u
+let t_release = vector(2)
+let t_release[0] = t_release1
+let t_release[1] = t_release2
+tran 0.2n $&t_end
 
 let half = 0.6
-let window = 15u
 let failed = 0
 let f_count = vector(2)
-let f_tran = vector(2)
+let f_free = vector(2)
+let f_edges = vector(2)
+let kick = vector(2)
 
 let k = 0
 while k < 2
   let index = k + 1
+  let t_free = t_release[k]
 
   * window edges from the tester's own signals
   let t_start = -1
   meas tran t_start when v(start)=half rise=$&index
   if t_start < 0
-    echo "window $&index: no START edge"
+    echo "phase $&index: no START edge"
     let failed = 1
     break
   end
   let t_open = -1
   meas tran t_open when v(ref_clk)=half rise=3 td=$&t_start
   if t_open < 0
-    echo "window $&index: no REF_CLK edge after START"
+    echo "phase $&index: no REF_CLK edge after START"
     let failed = 1
     break
   end
   let t_close = t_open + window
 
-  * counter result at DONE
+  * count read at DONE
   let t_done = -1
   meas tran t_done when v(done)=half rise=1 td=$&t_close
   if t_done < 0
-    echo "window $&index: DONE did not rise"
+    echo "phase $&index: DONE did not rise"
     let failed = 1
     break
   end
@@ -127,7 +180,7 @@ while k < 2
     let level = -1
     meas tran level find v(c$&bit) at=$&t_read
     if level < 0
-      echo "window $&index: bit $&bit not read"
+      echo "phase $&index: bit $&bit not read"
       let failed = 1
     end
     if level > half
@@ -137,28 +190,74 @@ while k < 2
   end
   let f_count[k] = count/window
 
-  * VCO_OUT edges over the same window
-  let t_first = -1
-  let t_tenth = -1
-  meas tran t_first when v(vout)=half rise=1 td=$&t_open
-  meas tran t_tenth when v(vout)=half rise=11 td=$&t_open
-  if (t_first < 0) | (t_tenth < 0)
-    echo "window $&index: VCO_OUT does not run"
+  * forced frequency from VCO_OUT edges inside the same window
+  let last = count - 2
+  let t_edge = -1
+  let t_late = -1
+  meas tran t_edge when v(vco_out)=half rise=1 td=$&t_open
+  meas tran t_late when v(vco_out)=half rise=$&last td=$&t_open
+  if (t_edge < 0) | (t_late < 0) | (t_late > t_close)
+    echo "phase $&index: VCO_OUT edges not read in the window"
     let failed = 1
     break
   end
-  let periods = floor((t_close - t_first)/((t_tenth - t_first)/10)) - 1
-  let edge = periods + 1
-  let t_last = -1
-  meas tran t_last when v(vout)=half rise=$&edge td=$&t_open
-  if (t_last < 0) | (t_last > t_close)
-    echo "window $&index: last VCO_OUT edge not inside the window"
-    let failed = 1
-    break
-  end
-  let f_tran[k] = periods/(t_last - t_first)
-  echo "window $&index: opens $&t_open s, count $&count, $&periods periods by edges"
+  let f_edges[k] = (last - 1)/(t_late - t_edge)
 
+  * free-running over eight periods from 50 ns after release
+  let t_settled = t_free + 50n
+  let t_first = -1
+  let t_ninth = -1
+  meas tran t_first when v(vco_out)=half rise=1 td=$&t_settled
+  meas tran t_ninth when v(vco_out)=half rise=9 td=$&t_settled
+  if (t_first < 0) | (t_ninth < 0) | (t_ninth > t_free + 0.58u)
+    echo "phase $&index: VCO_OUT does not run after release"
+    let failed = 1
+    break
+  end
+  let f_free[k] = 8/(t_ninth - t_first)
+
+  * control moved by the release itself
+  let t_before = t_free - 20n
+  let v_held = -1
+  let v_free = -1
+  meas tran v_held find v(xdut.vctrl) at=$&t_before
+  meas tran v_free find v(xdut.vctrl) at=$&t_ninth
+  if (v_held < 0) | (v_free < 0)
+    echo "phase $&index: VCTRL not read"
+    let failed = 1
+    break
+  end
+  let kick[k] = 1000*(v_free - v_held)
+  echo "phase $&index: window opens $&t_open s, count $&count, free-running from $&t_first s"
+
+  let k = k + 1
+end
+
+* force path at both ends of the control range
+let follow = vector(4)
+let t_read = vector(4)
+let t_read[0] = t_release1 - 20n
+let t_read[1] = t_release2 - 20n
+let t_read[2] = t_high - 20n
+let t_read[3] = t_end - 20n
+let k = 0
+while k < 4
+  let t_at = t_read[k]
+  let v_pin = -1
+  let v_control = -1
+  let v_centre = -1
+  meas tran v_pin find v(vforce) at=$&t_at
+  meas tran v_control find v(xdut.vctrl) at=$&t_at
+  meas tran v_centre find v(xdut.xcore.vcen) at=$&t_at
+  if (v_pin < 0) | (v_control < 0) | (v_centre < 0)
+    echo "force check $&k: not read"
+    let failed = 1
+    break
+  end
+  let follow[k] = 1000*abs(v_control - v_pin)
+  if abs(v_centre - v_pin) > abs(v_control - v_pin)
+    let follow[k] = 1000*abs(v_centre - v_pin)
+  end
   let k = k + 1
 end
 
@@ -167,21 +266,37 @@ if failed > 0
   quit 1
 end
 
-let error_0v6 = 100*abs(f_count[0]/f_tran[0] - 1)
-let error_0v7 = 100*abs(f_count[1]/f_tran[1] - 1)
-let freq_error_pct = max(error_0v6, error_0v7)
+let errors = 100*abs(f_count/f_free - 1)
+let freq_error_pct = vecmax(errors)
+let error_0v6_pct = errors[0]
+let error_0v7_pct = errors[1]
+* the same comparison without the count's resolution
+let edge_error_pct = vecmax(100*abs(f_edges/f_free - 1))
 let f_count_0v6_mhz = f_count[0]/1e6
-let f_tran_0v6_mhz = f_tran[0]/1e6
+let f_free_0v6_mhz = f_free[0]/1e6
 let f_count_0v7_mhz = f_count[1]/1e6
-let f_tran_0v7_mhz = f_tran[1]/1e6
+let f_free_0v7_mhz = f_free[1]/1e6
+let release_kick_0v6_mv = kick[0]
+let release_kick_0v7_mv = kick[1]
 * slope of ln f, taken at the free-running point of 0.6 V
 let kvco_mhz_per_v = f_count_0v6_mhz*ln(f_count[1]/f_count[0])/0.1
+let force_follow_0v25_mv = follow[2]
+let force_follow_0v95_mv = follow[3]
+let force_follow_mv = vecmax(follow)
 
 echo "freq_error_pct = $&freq_error_pct"
+echo "error_0v6_pct = $&error_0v6_pct"
+echo "error_0v7_pct = $&error_0v7_pct"
+echo "edge_error_pct = $&edge_error_pct"
 echo "f_count_0v6_mhz = $&f_count_0v6_mhz"
-echo "f_tran_0v6_mhz = $&f_tran_0v6_mhz"
+echo "f_free_0v6_mhz = $&f_free_0v6_mhz"
 echo "f_count_0v7_mhz = $&f_count_0v7_mhz"
-echo "f_tran_0v7_mhz = $&f_tran_0v7_mhz"
+echo "f_free_0v7_mhz = $&f_free_0v7_mhz"
+echo "release_kick_0v6_mv = $&release_kick_0v6_mv"
+echo "release_kick_0v7_mv = $&release_kick_0v7_mv"
 echo "kvco_mhz_per_v = $&kvco_mhz_per_v"
+echo "force_follow_0v25_mv = $&force_follow_0v25_mv"
+echo "force_follow_0v95_mv = $&force_follow_0v95_mv"
+echo "force_follow_mv = $&force_follow_mv"
 .endc
 .end

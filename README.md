@@ -47,7 +47,7 @@ The pins are listed in the table below.
 | RXIN | input | received line, about 0.6 V common mode |
 | VTHP, VTHN | input | slicer thresholds, plus and minus half the received peak |
 | TEST | input | high: loop broken, C1, CT and Ccen preset from VFORCE |
-| VFORCE | input | forced VCO control in test mode; any level from VSS to VDD outside it |
+| VFORCE | input | forced VCO control in test mode; held at VSS outside it |
 | CLKREC | output | recovered 10 MHz clock |
 | DPOS, DNEG | output | sliced symbol, latched once a frame |
 | VCO_OUT | output | VCO square wave for the test-mode counter |
