@@ -83,9 +83,9 @@ let failed = 0
 * With no marks the sequencer never closes the share switches (CTS is
 * gated by MARK), so every change of VCEN here is leakage. The bench fails
 * if CTS rises at all, because a share would then be read as leakage.
-* VCEN is read alone and not against OUT, because leakage into the summing
-* node moves OUT by several millivolts over the window through the 0.25 pF
-* of C1 while the charge on Ccen stays put.
+* VCEN is read alone and not against OUT, because with the loop idle OUT
+* drifts by several millivolts over the window at ff_hot while the charge
+* on Ccen stays put.
 let share = -1
 meas tran share max v(xdut.cts) from=$&t_from to=$&t_to
 if (share < 0) | (share > 0.3)
