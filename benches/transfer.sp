@@ -7,6 +7,11 @@ transfer  integrator output step per mark with equal samples
 * level: forced control; line: input level; mark: +1 or -1
 .param level=0.25 line=0.87 mark=1
 
+* ends = 1 runs the two ends of the control range only, where the mismatch
+* rows read their worst cases in a quarter of the time
+.param ends=0
+.csparam ends={ends}
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -86,6 +91,9 @@ let cases = 0
 * OUT against VREF, 2 ns before the transfer and one frame later, so the
 * step holds the switch charge of H3 and H4 and not the slow VREF wander.
 foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
+  if (ends > 0) & ($lv > 0.3) & ($lv < 0.9)
+    continue
+  end
   let k = 0
   foreach rx 0.87 0.33
     foreach mk 1 -1
@@ -119,8 +127,12 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
   end
 end
 
-if cases < 32
-  echo "Error: only $&cases of 32 transfers ran"
+let expected = 32
+if ends > 0
+  let expected = 8
+end
+if cases < expected
+  echo "Error: only $&cases of $&expected transfers ran"
   quit 1
 end
 let step_pos_0v87_mv = worst[0]
