@@ -199,9 +199,14 @@ list under the name given.
        mode never ran, and a force switch with its gate at a rail leaked onto VCEN.
      - serious
      - VCEN is now forced from OUT, so its switch sees only millivolts outside test mode, and
-       VFORCE may sit at any level from VSS to VDD outside test mode. The count of the whole
-       macro and the leak row are not built.
-     - pending: testmode_macro and vcen_leak.
+       VFORCE is held at VSS outside test mode. The testmode bench counts VCO_OUT of the whole
+       macro in test mode through d_cosim at 0.6 V and 0.7 V, with 50 ohm tester drivers and
+       2 pF on TEST and VFORCE, against the frequency after release onto a quiet line, and
+       checks that the force path holds VCTRL at 0.25 V and 0.95 V. The window is 150 cycles
+       of a 20 MHz reference (7.5 us), half the tester's, to keep a corner near 15 min.
+     - testmode at every corner (0.52, 0.32 and 0.44% at tt, ss_cold and ff_hot, block runs);
+       vcen_leak rows at every corner and at ff_hot with 1.14 V (0.0023 to 0.018 nA against
+       0.5 nA, block runs). The short window stands in pending (testmode_window).
    * - D6
      - The bottom-plate join opened before the summing-node switches, and the benches opened
        every switch at one instant, so about -6 fC per negative mark reached C1 unseen.
@@ -229,8 +234,9 @@ list under the name given.
    * - D9
      - The VREF flipped follower is a feedback loop on 470 pF with no stability bench.
      - moderate
-     - A vref_loop bench with its real load and a phase-margin row.
-     - pending: vref_loop.
+     - A vref_loop bench cuts the loop at the transconductance of the sink device, with the
+       decoupling and an estimate of the samplers, CT and OTA on VREF, and a phase-margin row.
+     - vref_loop at every corner: 95.2, 94.8 and 99.0 degrees (block runs, schematic).
    * - D10
      - The whole sign-off ran out of time on another machine of the same kind: fourteen
        ngspice processes shared eight cores and the lock corners hit their 90 minutes.
@@ -279,7 +285,7 @@ list under the name given.
        switch.
      - moderate
      - As D5: VCEN is forced from OUT.
-     - pending: vcen_leak.
+     - vcen_leak rows at every corner and at ff_hot with 1.14 V (block runs, schematic).
    * - D17
      - The 99th percentile of the static mean reaches 0.015 UI at K/Kc 0.25, over its 0.010
        budget.
