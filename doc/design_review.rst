@@ -229,8 +229,9 @@ list under the name given.
      - serious
      - Kvco is centred at 12.2 MHz/V (K/Kc 0.16). Forced VCO runs read 0.13 to 0.17 at the three
        corners and at two crossings. The VDD term itself is not removed.
-     - Forced VCO runs (schematic); the model bench at every corner is not built (pending:
-       loop_gain, corner_crossings).
+     - Forced VCO runs (schematic); vco_gain rows over eight mismatch samples (Kvco 12.2 to
+       12.9 MHz/V). The model bench at every corner is not built (pending: loop_gain), and at
+       the ff, wcs crossing the test-mode count gives 9.7 MHz/V (design notes, section 5).
    * - D9
      - The VREF flipped follower is a feedback loop on 470 pF with no stability bench.
      - moderate
