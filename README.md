@@ -108,8 +108,9 @@ make test
 
 CI runs `.ci/run`, which installs the Python packages, builds the counter, runs the tests and
 `signoff run` on every configuration in `signoff/`, and prints the pending list. Other targets
-are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table) and
-`make signoff`.
+are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table),
+`make crossings` (each block's shortest bench at four corner crossings, about 40 min on two
+cores) and `make signoff`.
 
 The last complete `.ci/run` on 8 cores took 69 minutes (first landing, schematic core, the
 longer lock runs of then). A clean-clone run of this revision with the extracted core in every
@@ -129,3 +130,4 @@ on the whole run. On 2 cores the whole sign-off (about 450 core-minutes) does no
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs |
 | `doc/` | design notes and the architecture review table |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `crossings/` | configuration of the corner crossings that `make crossings` runs outside CI |
