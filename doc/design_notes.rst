@@ -387,6 +387,51 @@ now simulates the core's schematic. A lock run at tt on the circuits of the firs
 took 37 min: 26 min for the reference and 16 and 18 min for the two
 releases one after the other.
 
+The last clean-clone run of ``.ci/run`` (8 cores, empty HOME, this revision's circuits and
+benches, core schematic in the whole-macro benches) took 94 min (5648 s) and ended with SIGNOFF
+OPEN on both configurations: 81 min for the models configuration's spec check, 12 min for the
+drawn core's settling bench on its extraction, and a few minutes for the tests, the layout and
+the rule checks. Its ngspice runs add up to about 830 min (from each deck's start to the end of
+its log, with more processes than cores for most of the run): lock 367, phase 276, transfer 55,
+testmode 42, vcen_leak 33, the drawn core's settling 25, ota_settle 15 and the other block
+benches 16. The table gives the wall time of each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Wall time of one run
+     - Minutes allowed
+   * - lock, each corner
+     - 63 to 68 min
+     - 140
+   * - phase, each corner or mismatch sample
+     - 20 to 33 min
+     - 70
+   * - testmode, each corner
+     - 13 to 14 min
+     - 40
+   * - vcen_leak, each run
+     - 7 to 8 min
+     - 20
+   * - transfer, each corner; each mismatch sample (two levels)
+     - 10 to 11 min; 2 min
+     - 30
+   * - ota_settle, each corner
+     - 6 min (the ff_hot run stops early)
+     - 30
+   * - rxin_load, slicer_offset, vco_gain, ota_loop, vref_loop, vco_vi_loop, startup
+     - under 2 min each
+     - 30
+
+The lock and phase benches ran out of half of their minutes (90 and 60) in this run, so their
+minutes are now 140 and 70. The first 50 min of the run held three lock corners of two workers
+each beside five phase runs, eleven processes on eight cores, and the block benches only started
+once phase runs had ended. The 60 min target is not met: the lock reference alone ran for about
+50 min in that crowd, and the phase bench's eleven runs need about 276 process-minutes, so the
+floor on 8 cores is about (367 + 276) / 8 = 80 min before the block benches. The 120 min of CI
+hold on a machine of this speed with about 25 min in hand, and not on one 1.6 times slower.
+
 4 Lock readings
 ===============
 
