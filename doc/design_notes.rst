@@ -424,7 +424,7 @@ benches 16. The table gives the wall time of each run.
      - under 2 min each
      - 30
 
-The lock and phase benches ran out of half of their minutes (90 and 60) in this run, so their
+The lock and phase benches took more than half of their minutes (90 and 60) in this run, so their
 minutes are now 140 and 70. The first 50 min of the run held three lock corners of two workers
 each beside five phase runs, eleven processes on eight cores, and the block benches only started
 once phase runs had ended. The 60 min target is not met: the lock reference alone ran for about
