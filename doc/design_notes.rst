@@ -503,9 +503,10 @@ corner as reference.
      - wcs
 
 Every bench converged and measured every case at every crossing, and no block stopped working.
-The rows that miss at the crossings (ota_settling and the four transfer_step rows) also miss at
-tt in the reference runs, in the same way, and stand in ``signoff/pending``. Every other row
-holds at every crossing.
+The only row that misses at the crossings, ota_settling, also misses at tt in the reference run,
+in the same way, and stands in ``signoff/pending``. The transfer steps were read again after the
+CT summing-side dummy was cut (section 5.3); the other benches were run before that change, which
+moves only the charge at the end of a transfer. Every other row holds at every crossing.
 
 
 The crossing figures come from the run "make crossings, schematic, 2026-12-23". The tt figures
