@@ -23,8 +23,8 @@ vforce vfs 0 pwl(0 {vlow} {tstep} {vlow} {tstep + 50n} {vhigh})
 rforce vfs vctrl 1k
 * estimated wire load
 cw    vctrl 0 20f
-* estimated integrator load, C1 with SUM held at VREF
-cc1   vctrl vref 0.5p
+* integrator load, C1 of one unit with SUM held at VREF
+cc1   vctrl vref 0.25p
 
 * level values, carried to the control section as node voltages
 vlo   nlo 0 {vlow}
