@@ -276,6 +276,12 @@ seen in schematic simulations at the corner named.
        0.95 V the cascode node falls to 85 mV while the driver slews and OUT undershoots 29 mV
        (ota_settle, schematic, C1 of two units).
      - First attempt: the cascode headroom was traced, not mended.
+   * - testmode bench
+     - On the whole macro the operating point failed at ss_cold with the counter in the deck
+       (every node NaN), and the run took about 65 s per simulated microsecond against 37,
+       because ngspice cuts the truncation tolerance to 1 when XSPICE devices are present.
+     - The supply ramps from zero over 0.1 us and counting starts at 1.2 us; ``xtrtol=7``
+       restores the tolerance of the other whole-macro runs.
    * - ota_settle bench
      - With C1 of one unit the bench still expected the gain of two units (0.25 in place of
        0.286), so every case stopped on its own 5% step check.
