@@ -61,17 +61,24 @@ bench: deps rtl layout
 model: deps
 	$(PYTHON) -m model.loop
 
-# Lock bench at tt on the three worst stretches of the model scan at nominal K/Kc, one after
-# another (hours, outside CI)
+# Lock bench at tt on the three worst stretches of the model scan at nominal K/Kc, the three
+# side by side, each in its own folder (about an hour on 8 cores, outside CI)
 model-check: deps rtl
 	mkdir -p $(BUILD)/model-check
 	$(PYTHON) -m model.loop --check-stretches > $(BUILD)/model-check/stretches.txt
-	status=0; \
-	for stretch in $$(cat $(BUILD)/model-check/stretches.txt); do \
+	pids=""; for stretch in $$(cat $(BUILD)/model-check/stretches.txt); do \
 	    name=$$(echo $$stretch | tr ',' '_'); \
 	    ALOTRACK_STRETCH=$$stretch signoff sim $(CONFIG) lock --corner tt \
-	        > $(BUILD)/model-check/lock_$$name.txt 2>&1 || status=1; \
+	        --out $(BUILD)/model-check/sim_$$name > $(BUILD)/model-check/lock_$$name.txt 2>&1 & \
+	    pids="$$pids $$!"; \
 	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for file in $(BUILD)/model-check/lock_*.txt; do \
+	    echo "$$file:"; grep -o "lock_symbols=[^,]*\|vctrl_settle_[a-z]*_symbols=[^,]*\|phase_settle_[a-z]*_symbols=[^,]*\|slips_[a-z]*=[^,]*\|k_over_kc_forced=[^,]*" $$file | tr '\n' ' '; echo; \
+	done; \
+	ratio=$$(grep -ho "k_over_kc_forced=[0-9.]*" $(BUILD)/model-check/lock_*.txt | head -n 1 | cut -d= -f2); \
+	if [ -z "$$ratio" ]; then echo "no K/Kc in the lock runs' output"; exit 1; fi; \
+	$(PYTHON) -m model.loop --readings $$ratio $$(cat $(BUILD)/model-check/stretches.txt) || status=1; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -131,6 +131,13 @@ def deck(corner, run):
               "",
               "Xdut vdd 0 rxin vthp vthn test vforce clkrec dpos dneg vco_out alotrack",
               "",
+              "* The ring and the frame counter start from one state in every run, so that a",
+              "* final run frames the same VCO cycles as its hold pass. Left to the operating",
+              "* point, the slow releases of three lock runs at tt came up one VCO cycle off",
+              "* their hold pass and were let go 0.52 UI from the phase set.",
+              f".ic v(xdut.xvco.r1)=0 v(xdut.xseq.q1)=0 v(xdut.xseq.q1b)={vdd:.6g} "
+              f"v(xdut.xseq.q2)=0 v(xdut.xseq.q2b)={vdd:.6g}",
+              "",
               "* line from the transmitter"]
     if run.stream is not None:
         lines.append(f"Vtx tx 0 {_pwl(stream_points(run.stream, run.stop))}")

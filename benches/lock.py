@@ -13,6 +13,7 @@ LEAD = model.REFERENCE_LEAD
 DECIDE_AFTER = model.DECIDE_AFTER
 
 TARGETS = {"ref": release.VCO_HZ, "fast": release.VCO_HZ * 1.01, "slow": release.VCO_HZ * 0.99}
+PHASE_TOLERANCE = 0.1      # UI between the release phase set and the one the run shows
 
 
 def main():
@@ -49,6 +50,13 @@ def main():
             "index": index - skip,
             "decisions": macro.decisions(vectors, corner.vdd, late),
         }
+
+    # a release let go elsewhere than the phase set is not the case the model chose
+    for name in ("fast", "slow"):
+        missed = measure.wrap_ui(readings[name]["release_phase"] - prep.phase)
+        if abs(missed) > PHASE_TOLERANCE:
+            raise macro.BenchError(f"{name} release let go at {readings[name]['release_phase']:+.3f} UI "
+                                   f"against {prep.phase:+.2f} UI set")
 
     reference = readings["ref"]
     transmitted = prep.symbols[prep.start:]

@@ -5,6 +5,11 @@ ota_loop  integrator loop gain in the transfer phase
 
 .param level=0.6 shift=0.2
 
+* Cells that feed the core. The models configuration supplies them itself; the
+* drawn core's configuration takes these schematics beside the extracted core.
+.include cells/bias.spice
+.include cells/vco.spice
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -82,8 +87,10 @@ vshift out    shifted {shift}
 lserve shifted xcore.te 1e12
 lplate rx0    xcore.be 1e12
 
-* VCEN is left floating by open switches in this phase
-.option rshunt=1e12
+* VCEN is left floating by open switches in this phase. On the extracted core
+* at ss_cold the operating point of one level ran out of the default 100
+* iterations of each gmin and source step; 500 let it converge.
+.option rshunt=1e12 itl1=500 itl6=500
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -12,6 +12,12 @@ transfer  integrator output step per mark with equal samples
 .param ends=0
 .csparam ends={ends}
 
+* Cells that feed the core. The models configuration supplies them itself; the
+* drawn core's configuration takes these schematics beside the extracted core.
+.include cells/bias.spice
+.include cells/sequencer.spice
+.include cells/vco.spice
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------

@@ -159,7 +159,7 @@ xmenb  SP     ENB    VDD    VDD  sg13_lv_pmos w=20u  l=0.13u        $ 20u: 10 mV
 * Rz about 4.5 kohm, well above 1/gm of the driver, puts the zero in the
 * left half-plane near the output pole.
 xrz    X     Z     VSS   rsil w=0.5u l=320u                          $ 4.5 kohm: zero
-xcc    Z     OUT   cap_cmim w=13u l=13u                              $ 0.25 pF: crossover
+xcc    Z     OUT   cap_cmim w=16u l=16u                              $ 0.38 pF: 60 deg extracted, ss_cold
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor

@@ -330,6 +330,52 @@ seen in schematic simulations at the corner named.
      - V-to-I resistor 81 kohm and fixed current 1.26 IBIAS: 12.2 MHz/V, 66.8, 71.8 and 61.0
        degrees of V-to-I margin at tt, ss_cold and ff_hot.
 
+   * - core, extracted
+     - Phase margin of the integrator loop 54.7 deg at tt, 50.7 at ss_cold and 53.4 at ff_hot on
+       the extracted core (ota_loop in the drawn core's configuration, ``signoff sim``, Cc of
+       0.25 pF), against 66.2, 69.7 and 61.1 on the schematic. The extracted wiring added one node
+       at a time to the schematic at tt (0.35 V) cost 2.4 deg for 22 fF on X, 2.0 for 59 fF on OUT,
+       1.4 for 18 fF on D1, 0.5 for 34 fF on SUM and less on TAIL and C6; taking the rsil
+       serpentine's own 35 fF out of the extraction gave back 2.4 deg. Rz is near its best: 3.2 and
+       6.8 kohm both gave less margin on the extraction: the larger raises the crossover, the
+       smaller gives less phase lead.
+     - Cc of 0.38 pF (16 um square, one-case levels: 0.33 pF left 59.96 deg at ss_cold, 0.25 V):
+       71.3, 64.2 and 67.2 deg extracted (``signoff sim``), drawn with DRC and LVS passing. The
+       crossover falls by about a fifth: the drawn core's settling reads 18.0, 21.3 and 15.1 ns at
+       tt, ss_cold and ff_hot (core_settle, extracted, ``signoff run`` of the drawn core's
+       configuration), against 11.6, 22.2 and 12.4 ns with 0.25 pF; slower at tt and ff_hot, and
+       faster at ss_cold, where the margin was lowest.
+   * - lock bench
+     - In three lock runs at tt (make model-check) the slow release was let go 0.52 UI from the
+       phase set (+0.023 UI for -0.50 set, +0.930 for +0.40), while the fast release and the
+       reference landed within 0.02 UI. Its final run had come up one VCO cycle off its hold pass:
+       SAE fell at 1454.7 ns and SAL at 1404.2 ns in the final run, against 1401.3 and 1451.9 ns in
+       the hold pass. The ring and the frame counter start from the operating point, where the
+       ring sits at its balance, and the two runs (other options, other line) left it on
+       different sides.
+     - The whole-macro decks set the ring's first node and the frame counter's latches with
+       .ic. The same pair of runs then framed the same cycles (SAE at 1438.35 and 1438.40 ns). The
+       lock bench fails when a release is let go more than 0.1 UI from the phase set.
+   * - ota_loop bench
+     - On the extracted core at ss_cold with Cc of 0.38 pF the operating point of the 0.45 V
+       level failed in gmin and source stepping.
+     - 500 iterations in place of 100 for each step (itl1, itl6); the level then converged.
+   * - core, extracted (open)
+     - The transfer step with equal samples read +1.05 to +1.49 mV at a 0.87 V line and +2.68 to
+       +3.17 mV at 0.33 V at tt, the same sign on both marks (transfer in the drawn core's
+       configuration, Cc of 0.25 pF, levels 0.25 to 0.75 V), against -0.57 to +0.86 mV on the
+       schematic. One-case runs at 0.55 V, a 0.33 V line and a positive mark read +0.67 mV on the
+       schematic, +3.00 mV extracted, +4.79 mV extracted with no wiring capacitance, +3.10 mV with
+       the extracted junction areas set to zero and +4.27 mV with neither. Most of the step comes
+       with the extracted devices themselves: the kit's MOS model takes pre_layout = 0 for an
+       extracted device, which shortens the NMOS gate overlap by 9 nm, so the switch charges that
+       the 0.7 um CT dummy balances on the schematic no longer cancel. The wiring moves it too:
+       without the 34 fF on SUM the case read -0.52 mV.
+     - Not mended. A CT dummy sized for the extraction, about 1.1 um by the slope of the dummy
+       runs above (-5.6 mV per um), would move the schematic's steps by about -2 mV, past the
+       -1.7 mV row that the models configuration holds on the schematic (-1.19 mV at ss_cold). The
+       rows on the drawn core stand in signoff/pending.
+
 3 Simulation cost
 =================
 
@@ -392,6 +438,23 @@ now simulates the core's schematic. A lock run at tt on the circuits of the firs
 120-symbol lead, the 180-symbol stretch and two workers beside the other work of the machine,
 took 37 min: 26 min for the reference and 16 and 18 min for the two
 releases one after the other.
+
+Where the extracted core's cost comes from was measured on one 3.1 us run of the whole macro at
+tt, released at 1.6 us onto the stream with the lock bench's final options (trtol = 1), one
+ngspice process each beside other work of the machine: the core's schematic took 168 s, its
+extraction 299 s (1.78 times) and the extraction with its 1416 wiring capacitors taken out 239 s
+(1.42 times). The three runs took the same number of time points (24961, 23988 and 24032), so the
+cost is per point: Magic extracts each finger as its own device, 250 MOS against about 100
+instances in the schematic, where one instance carries its fingers in ng or m, and the wiring
+capacitors thicken the matrix. With that factor on the whole-macro runs of the last clean-clone
+run (lock 367, phase 276, testmode 42 and vcen_leak 33 process-minutes) the whole sign-off needs
+about 1.78 x 718 + 112 = 1390 process-minutes, about 175 min on 8 cores; with the extracted core in
+the phase bench alone, whose row the specification names extracted, about 1040, or 130 min. Both
+are past the 120 min of CI. Fingers of 8 um in place of 4 um in the sampler and output rows would
+leave about 185 extracted devices, which would bring the factor to about 1.6 (an estimate from the
+per-device cost above, not drawn). The models configuration therefore keeps the core's schematic;
+the drawn core's configuration holds the block rows on the extraction (section 2, the rows on the
+extracted core).
 
 The last clean-clone run of ``.ci/run`` (8 cores, empty HOME, this revision's circuits and
 benches, core schematic in the whole-macro benches) took 94 min (5648 s) and ended with SIGNOFF
@@ -462,6 +525,62 @@ The phase bench keeps the default options because its figure is a mean over 80 s
 final run repeated with trtol = 1 read 0.0064 UI at tt and 0.0118 UI at ss_cold, against 0.0057
 UI and 0.0108 UI with the default: the numerical jitter moves the figure by about 0.001 UI,
 against the 0.04 UI limit.
+
+Model against transistors on the worst stretches
+------------------------------------------------
+
+``make model-check`` ran the lock bench at tt on the three worst stretches of the whole-stream
+scan at the nominal K/Kc of 0.19 (starts 14710, 2320 and 8510; phases -0.50, -0.50 and +0.40
+UI), the three side by side on 8 cores, schematic core with Cc of 0.25 pF and without the start
+state of the ring and counter (section 2, lock bench). The forced points put K/Kc at 0.158. The
+slow releases were let go 0.52 UI from the phase set, so the model was run again at that K/Kc and
+at the phases that each release really had (``python3 -m model.loop --readings``, update delay
+0.3; 0.4 changed only the fast release at 8510, to 69 symbols). Readings are in symbols after
+release; slips count the symbols with no frame centre or with two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stretch, release, phase let go (UI)
+     - VCTRL, transistors / model
+     - Phase, transistors / model
+     - Slips, transistors / model
+   * - 14710, fast, -0.488
+     - 75 / 77
+     - 30 / 33
+     - 0 / 2
+   * - 14710, slow, +0.023
+     - 41 / 69
+     - 8 / 15
+     - 0 / 0
+   * - 2320, fast, -0.489
+     - 49 / 58
+     - 23 / 22
+     - 0 / 1
+   * - 2320, slow, +0.022
+     - 40 / 49
+     - 12 / 17
+     - 0 / 0
+   * - 8510, fast, +0.382
+     - 64 / 64
+     - 34 / 35
+     - 0 / 0
+   * - 8510, slow, -0.070
+     - 64 / 64
+     - 31 / 33
+     - 1 / 0
+
+The lock figure, the worse release of each stretch, reads 75, 49 and 64 symbols on the
+transistors against 77, 58 and 64 in the model: within 3%, 18% and 0%. Per release, two differ by
+more than 20%: the slow release at 14710 (41 against 69) and at 2320 (40 against 49). Neither
+slipped in either reading, so these are not the slip cases of the first landing, and both were let
+go near +0.02 UI, close to the null, where the first updates are small. The model reads longer
+in both, so its choice of the worst stretch stays on the safe side. The cause of the difference
+was not found in this revision: the model's K, update delay, slicer timing and slow centre have
+not yet been set from block runs, which is the model bench's work (signoff/pending, model_bench).
+Slips differ too: the model counts 2 and 1 for the fast releases at 14710 and 2320, the
+transistors none; at 8510 the transistors' slow release slipped once and the model's did not,
+with equal readings.
 
 5 Corner crossings
 ==================

@@ -161,9 +161,11 @@ list under the name given.
        Cu 1.0 pF and Ccen 14.25 pF keep the worst reading at 120 symbols or less from K/Kc 0.13 to
        0.19. The lock bench runs on the worst stretch and phase of the scan at its own corner's
        K/Kc and prints each release's cycle slips.
-     - ``make model`` (scan table); lock bench at every corner. The comparison with the
-       transistors on the three worst stretches (``make model-check``) has not been run
-       (pending: model_check).
+     - ``make model`` (scan table); lock bench at every corner; ``make model-check`` at tt on
+       the three worst stretches (design notes, section 4): the lock figures agree within 3, 18
+       and 0%, two slow releases read 41 and 40 symbols against the model's 69 and 49, and the
+       slow releases were let go 0.52 UI off, which the start state of the ring and counter now
+       prevents (the lock bench fails on it).
    * - D2
      - The phase bench never showed lock. Its figure was the absolute mean of the wrapped phase,
        so a VCO that never pulls in, or a loop locked half a UI off, read near zero, and only

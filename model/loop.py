@@ -566,8 +566,28 @@ def check_stretches(k_over_kc=NOMINAL_K_OVER_KC):
         print(f"{row['start']},{row['phase']:+.2f}")
 
 
+def check_readings(k_over_kc, stretches):
+    """Model readings of the lock bench's stretches at one K/Kc, each release apart, at both
+    update delays, for the comparison with the transistors' lock runs (make model-check)."""
+    shared = setting()
+    print(f"model at K/Kc {k_over_kc:.3f}: lock, VCTRL and phase readings of the fast and the slow "
+          "release, their cycle slips, decision errors")
+    for named in stretches:
+        start, phase = named.split(",")
+        stretch = Stretch(shared["symbols"], int(start))
+        for delay in SCAN_DELAYS:
+            loop = replace(Loop().with_k_over_kc(k_over_kc, shared["kd"]), delay=delay)
+            found = lock_reading(loop, stretch, shared["null"], float(phase))
+            print(f"start {int(start):5d}  phase {float(phase):+.2f}  delay {delay:.1f}  lock {found['lock']:3d}  "
+                  f"vctrl {found['vctrl'][0]:3d} {found['vctrl'][1]:3d}  phase {found['phase'][0]:3d} "
+                  f"{found['phase'][1]:3d}  slips {found['slips'][0]} {found['slips'][1]}  "
+                  f"errors {found['errors']}")
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["--check-stretches"]:
         check_stretches()
+    elif sys.argv[1:2] == ["--readings"] and len(sys.argv) > 3:
+        check_readings(float(sys.argv[2]), sys.argv[3:])
     else:
         design_table()
