@@ -344,7 +344,12 @@ seen in schematic simulations at the corner named.
        crossover falls by about a fifth: the drawn core's settling reads 18.0, 21.3 and 15.1 ns at
        tt, ss_cold and ff_hot (core_settle, extracted, ``signoff run`` of the drawn core's
        configuration), against 11.6, 22.2 and 12.4 ns with 0.25 pF; slower at tt and ff_hot, and
-       faster at ss_cold, where the margin was lowest.
+       faster at ss_cold, where the margin was lowest. On the whole-core settling bench
+       (ota_settle, schematic, ``signoff sim``) the worst case went from 23.2 to 27.6 ns at tt and
+       from 29.6 to 35.4 ns at ss_cold, positive marks reading 17.8 to 19.5 ns at tt; at ff_hot
+       the bench still stops on its step check (0.162 V against 0.171 V). The settling row was
+       missed before; the margin row holds on the extraction at every corner, so the margin was
+       taken and the settling row stays open.
    * - lock bench
      - In three lock runs at tt (make model-check) the slow release was let go 0.52 UI from the
        phase set (+0.023 UI for -0.50 set, +0.930 for +0.40), while the fast release and the
@@ -366,15 +371,21 @@ seen in schematic simulations at the corner named.
        configuration, Cc of 0.25 pF, levels 0.25 to 0.75 V), against -0.57 to +0.86 mV on the
        schematic. One-case runs at 0.55 V, a 0.33 V line and a positive mark read +0.67 mV on the
        schematic, +3.00 mV extracted, +4.79 mV extracted with no wiring capacitance, +3.10 mV with
-       the extracted junction areas set to zero and +4.27 mV with neither. Most of the step comes
-       with the extracted devices themselves: the kit's MOS model takes pre_layout = 0 for an
-       extracted device, which shortens the NMOS gate overlap by 9 nm, so the switch charges that
-       the 0.7 um CT dummy balances on the schematic no longer cancel. The wiring moves it too:
-       without the 34 fF on SUM the case read -0.52 mV.
-     - Not mended. A CT dummy sized for the extraction, about 1.1 um by the slope of the dummy
-       runs above (-5.6 mV per um), would move the schematic's steps by about -2 mV, past the
-       -1.7 mV row that the models configuration holds on the schematic (-1.19 mV at ss_cold). The
-       rows on the drawn core stand in signoff/pending.
+       the extracted junction areas set to zero and +4.27 mV with neither. The wiring moves it
+       (without the 34 fF on SUM the case read -0.52 mV), but most of it stays with the extracted
+       devices alone, although their list matches the schematic's device for device once
+       parallel fingers are added up (two inert matching dummies aside). Ruled out by one-case
+       runs: the kit's pre_layout = 0 of extracted devices (set back to 1: +4.07 mV), the
+       schematic's finger counts (the schematic given the layout's ng: +0.32 mV), the Ccen strips
+       and the 32 rsil segments (each swapped for the schematic's device: +4.11 and +4.04 mV).
+       The cause is not found yet.
+     - Not mended. The corners spread the extracted steps over -1.10 to +4.67 mV (Cc of 0.38 pF,
+       ends of the control range, ``signoff run`` of the drawn core's configuration), wider than
+       the 3.4 mV window, so no CT dummy size centres them all, and a dummy sized for tt on the
+       extraction (about 1.1 um, by the slope of the dummy runs above, -5.6 mV per um) would move
+       the schematic's steps by about -2 mV, past the -1.7 mV row that the models configuration
+       holds on the schematic (-1.19 mV at ss_cold). The rows on the drawn core stand in
+       signoff/pending.
 
 3 Simulation cost
 =================
