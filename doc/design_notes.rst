@@ -593,6 +593,14 @@ Slips differ too: the model counts 2 and 1 for the fast releases at 14710 and 23
 transistors none; at 8510 the transistors' slow release slipped once and the model's did not,
 with equal readings.
 
+With the start state set (section 2, lock bench) and Cc of 0.38 pF, a lock run at tt through
+``signoff sim`` let both releases go within 0.004 UI of the phase set (+0.398 and +0.396 UI
+against +0.40, stretch 10610, K/Kc 0.158). The slow release slipped once and read 106 symbols
+(VCTRL; phase 52), the fast one 52 and 25; the model's scan table gives 112 symbols with one
+slip for this stretch and phase at K/Kc 0.15. The lock figure of the clean-clone run before the
+change, 47 symbols at tt, was read on releases whose phase was not checked against the phase
+set.
+
 5 Corner crossings
 ==================
 
@@ -602,7 +610,9 @@ bench is run once more at four crossings, outside CI, with ``make crossings``. T
 ``crossings/crossings.toml``, which lists the library and the block benches of
 ``signoff/alotrack.toml`` and one corner per crossing. It lies outside ``signoff/``, so that
 ``make signoff`` does not run it. The crossings are given in the table below, with the typical
-corner as reference.
+corner as reference. Every figure of this section was read with Cc of 0.25 pF, before Cc became
+0.38 pF for the margin on the extracted core (section 2), and the target has not been run again
+since; the OTA figures below (settling and loop margin) no longer hold for this revision.
 
 .. list-table::
    :header-rows: 1
