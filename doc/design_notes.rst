@@ -467,7 +467,17 @@ per-device cost above, not drawn). The models configuration therefore keeps the 
 the drawn core's configuration holds the block rows on the extraction (section 2, the rows on the
 extracted core).
 
-The last clean-clone run of ``.ci/run`` (8 cores, empty HOME, this revision's circuits and
+A clean-clone run of ``.ci/run`` on commit b919d91 (8 cores, empty HOME; Cc of 0.38 pF, the
+start state of ring and counter, the drawn core's configuration with its ota_loop and transfer
+rows) took 85 min (5109 s): 73 min for the models configuration's spec check and about 11 min
+for the drawn core's configuration. It ended with SIGNOFF OPEN on the drawn core's configuration
+and SIGNOFF FAIL on the models configuration, only because the planted OTA fault's patch no
+longer applied after the Cc change; the patch is mended, and the fault was checked by hand on the
+schematic at tt (ota_loop with the 3 um resistor: 49.7 and 48.8 deg at the first two levels,
+against the 60 deg row). Its per-bench times were not kept. The paragraph below gives the run
+before it.
+
+The clean-clone run of ``.ci/run`` on commit 588fcfe (8 cores, empty HOME, that revision's circuits and
 benches, core schematic in the whole-macro benches) took 94 min (5648 s) and ended with SIGNOFF
 OPEN on both configurations: 81 min for the models configuration's spec check, 12 min for the
 drawn core's settling bench on its extraction, and a few minutes for the tests, the layout and
