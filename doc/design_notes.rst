@@ -474,8 +474,11 @@ for the drawn core's configuration. It ended with SIGNOFF OPEN on the drawn core
 and SIGNOFF FAIL on the models configuration, only because the planted OTA fault's patch no
 longer applied after the Cc change; the patch is mended, and the fault was checked by hand on the
 schematic at tt (ota_loop with the 3 um resistor: 49.7 and 48.8 deg at the first two levels,
-against the 60 deg row). Its per-bench times were not kept. The paragraph below gives the run
-before it.
+against the 60 deg row). Its per-bench times were not kept. A clean-clone run on commit
+ac056a5, with the patch mended, ended the models configuration with SIGNOFF OPEN after 81 min of
+spec check (4872 s), the faults check catching both planted faults; its drawn core's
+configuration had not ended when this was written. The paragraph below gives the run before
+them.
 
 The clean-clone run of ``.ci/run`` on commit 588fcfe (8 cores, empty HOME, that revision's circuits and
 benches, core schematic in the whole-macro benches) took 94 min (5648 s) and ended with SIGNOFF
