@@ -10,7 +10,7 @@ BUILD   := build
 
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all deps rtl layout layout-image lock bench test model model-check transfer crossings signoff pending clean
+.PHONY: all deps rtl layout extracted layout-image lock bench test model model-check transfer crossings signoff pending clean
 
 all: rtl
 
@@ -45,6 +45,11 @@ layout:
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py -rd output=$(BUILD)/layout/core.gds
 
+# Magic's extraction through signoff, every set of parallel fingers then merged into m = k
+extracted: layout
+	signoff extract signoff/alotrack_core.toml core
+	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/core.spice $(BUILD)/extracted/core_merged.spice
+
 layout-image: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/image.py
 
@@ -52,10 +57,10 @@ layout-image: layout
 # Benches
 # ------------------------------------------------------------------------------
 
-lock: deps rtl layout
+lock: deps rtl extracted
 	signoff sim $(CONFIG) lock --corner $(CORNER)
 
-bench: deps rtl layout
+bench: deps rtl extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 model: deps
@@ -63,7 +68,7 @@ model: deps
 
 # Lock bench at tt on the three worst stretches of the model scan at nominal K/Kc, the three
 # side by side, each in its own folder (about an hour on 8 cores, outside CI)
-model-check: deps rtl
+model-check: deps rtl extracted
 	mkdir -p $(BUILD)/model-check
 	$(PYTHON) -m model.loop --check-stretches > $(BUILD)/model-check/stretches.txt
 	pids=""; for stretch in $$(cat $(BUILD)/model-check/stretches.txt); do \
@@ -124,7 +129,7 @@ crossings-%:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps rtl layout
+signoff: deps rtl extracted
 	status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || status=1; \

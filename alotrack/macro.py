@@ -29,8 +29,9 @@ COPY_LOAD_FARAD = 2.41e-12
 # A series supply resistance stalled the time step at the vdd node, so the supply is ideal.
 # With a 0.5 ns step limit the solver stepped across the VCO output edges and then stalled,
 # reporting the bias core's nodes, under gear and trap alike. A 0.2 ns limit resolves the
-# edges; a run that stalls all the same is repeated once with a smaller limit.
-OPTIONS = "method=trap reltol=1e-3 itl4=100 abstol=1e-10 vntol=1e-5"
+# edges; a run that stalls all the same is repeated once with a smaller limit. KLU is taken
+# because the wiring capacitors of the extracted core thicken the matrix.
+OPTIONS = "method=trap reltol=1e-3 itl4=100 abstol=1e-10 vntol=1e-5 klu"
 STEPS = (0.2e-9, 0.15e-9)
 
 # With OPTIONS alone the truncation-error control places the VCO edges with 39 to 47 ps rms of
@@ -174,6 +175,7 @@ def deck(corner, run):
               "Cdneg dneg 0 20f",
               "Cvco vco_out 0 20f",
               "",
+              ".save " + " ".join(run.saved),
               f".tran {run.step:.3e} {run.stop:.6e}",
               ".control",
               "set filetype=binary",

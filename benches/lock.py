@@ -4,9 +4,11 @@
 
 import numpy as np
 
-from alotrack import line, macro, measure, release
+from alotrack import line, macro, measure
 from alotrack.macro import Transient
 from model import loop as model
+
+import release
 
 STRETCH = model.STRETCH
 LEAD = model.REFERENCE_LEAD

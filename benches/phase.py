@@ -2,8 +2,10 @@
 # phase.py  static sampling-phase bench, one release 1% fast
 # ------------------------------------------------------------------------------
 
-from alotrack import line, macro, measure, release
+from alotrack import line, macro, measure
 from alotrack.macro import Transient
+
+import release
 
 SYMBOLS = 180
 WINDOW = (100, 180)
