@@ -295,3 +295,127 @@ list under the name given.
      - moderate
      - The K/Kc window now ends at 0.19 (D8).
      - phase bench at every corner.
+
+3 Review of the drawn core
+==========================
+
+The drawn core, the crossings, the mismatch rows and this table were read as a design review,
+with the extraction that the drawn core's LVS leaves and with the design model run over parts of
+the scrambler period that the design scan had not covered. A second reading of the fixes
+amended them (E10 to E14). The table gives each case in the same form as section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 25 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E1
+     - K/Kc fell under the specification's 0.15 at the fast corner: 0.142 at ff_hot from the
+       forced points, about 0.144 at the fast, hot, low-supply crossing and about 0.127 at ff
+       with wcs passives. The project's own window of 0.13 to 0.19 ran below the floor, and the
+       VCO gain rows accepted 10.0 MHz/V (K/Kc 0.131).
+     - serious
+     - VCO_FIX
+     - K/Kc from the forced points at every corner (lock and phase benches) and at the
+       crossings (vco_gain, ``make crossings``); loop_gain waits for the model bench.
+   * - E2
+     - The drawn core's settling bench drove every switch from ideal pulses, ran one positive
+       mark at one level and read its final value inside a window that ended before the switches
+       opened, so no reading could exceed 22.5 ns.
+     - serious
+     - SETTLE_FIX
+     - ota_settle on the extraction in the drawn core's configuration at every corner.
+   * - E3
+     - The settling tail was VREF. The sampler's top plates, the transfer return and the OTA's
+       + input shared one reference that sourced only 20 uA, so OUT followed every VREF
+       excursion, and an ideal VREF settled the worst ss_cold case in 16 ns.
+     - serious
+     - REF_FIX
+     - ota_settling and ota_stability on the extraction; vref_loop for each buffer; startup.
+   * - E4
+     - The binding static-phase row was judged on the core's schematic. The extraction adds
+       about 34 fF on SUM and 100 to 120 fF on the plate lines, and the mirrored channels did not
+       match (TE to BL 18.2 fF against TL to BE 6.9 fF), because the plate lines ran side by side
+       over the whole array. The extracted transfer step (+1.45 to +4.67 mV with equal samples)
+       could take the ss_cold static phase past 0.04 UI.
+     - serious
+     - MIRROR_FIX
+     - phase_static and phase_static_mismatch with the extracted core; the transfer rows on the
+       extraction.
+   * - E5
+     - The pending row that said signoff refuses the phase bench's counts at the mismatch
+       samples was not true: the bench prints analog figures beside them.
+     - moderate
+     - The decision and frame counts are held at the eight samples (phase_decisions_mismatch,
+       phase_frames_mismatch) and the row is gone.
+     - phase rows at the eight mismatch samples.
+   * - E6
+     - The lock scan covered about 2% of the scrambler period. Over the rest the model read over
+       150 symbols on a few starts at every K/Kc of the corners, where the 1% slow release takes
+       a large first update near a symbol edge and a run of seven or more zeros lets it drift
+       and slip. Transistors confirmed one stretch at ss_cold (181 symbols, 13 slips, 4 decision
+       errors after symbol 150) and one at ff_hot (152).
+     - serious
+     - SCAN_FIX
+     - ``make model`` over the whole period; ``make model-check``; lock bench on the worst
+       stretch at every corner.
+   * - E7
+     - The extracted core cost 1.83 times the schematic's in a whole-macro run, so the
+       whole-macro benches kept the schematic core and the binding static-phase row was not
+       judged extracted.
+     - serious
+     - The models configuration takes the drawn core's layout and simulates a netlist that
+       ``make extracted`` writes from signoff's own extraction, every set of parallel fingers
+       merged into one instance with m = k and every capacitor kept (250 fingers into 106
+       devices). The whole-macro decks use KLU and save only the vectors they read.
+     - Every row of the models configuration with the extracted core; CI time.
+   * - E8
+     - The ends of the control range were not covered: 20 MHz lay near 0.20 V at the fast,
+       hot, low-supply crossing and near 0.87 V at ff with wcs, and the forced points did not
+       bracket the control at ss_cold and ff_hot.
+     - moderate
+     - CENTRE_FIX
+     - Forced points at every corner; OTA and V-to-I benches over 0.25 to 0.95 V.
+   * - E9
+     - On test-mode entry VCEN was joined to OUT before OUT was forced, and on release SUM stayed
+       clamped two long-inverter delays after the late bottom-plate switch was freed.
+     - minor
+     - TEST_FIX
+     - testmode and lock benches.
+   * - E10
+     - Cutting the VDD term alone did not bring K/Kc inside a window: ff with wcs and ss with
+       bcs at 1.20 V and 27 C differ by 1.46 in Kvco, from the V-to-I resistor against the
+       ring's charge per cycle.
+     - serious
+     - As E1.
+     - K/Kc at every corner and at the six crossings, the two combined extremes included.
+   * - E11
+     - A lower mark threshold for the phase detector made acquisition worse in the model (worst
+       reading 112 to 157 symbols at K/Kc 0.155).
+     - serious
+     - Not used.
+     - Whole-period scan of any acquisition aid.
+   * - E12
+     - A bound on every update slows normal lock (worst 130 symbols at normal release phases);
+       a bound on the first three updates alone removed every reading over 150 on 600 held-out
+       starts at K/Kc 0.155.
+     - serious
+     - AID_FIX
+     - Whole-period scan; lock bench on the transistor-confirmed worst stretch.
+   * - E13
+     - Two references that differ by D at DC put a charge of one sign on both marks, about
+       0.0005 UI per mV.
+     - serious
+     - REF2_FIX
+     - startup, transfer and phase rows.
+   * - E14
+     - Merging parallel fingers into m = k keeps the threshold and mobility mismatch of the
+       fingers, since the kit divides them by sqrt(m l w), but widens the dw and dl draws.
+     - serious
+     - Every parallel finger is merged; the mismatch rows on the extraction therefore overstate
+       the dw and dl terms of merged devices.
+     - .ci/run time; mismatch rows with the extracted core.

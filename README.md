@@ -15,8 +15,8 @@ frequency drops out of the static phase error.
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. The integrator
 core (samplers, OTA, C1, CT, Ccen and their switches) is one leaf cell, `core`, drawn by a
-klayout.db script. Its extraction is judged in the analog configuration; the whole-macro benches
-still simulate its schematic, because with the extraction they no longer fit the CI time.
+klayout.db script. Every bench simulates its extraction, in which each set of parallel fingers is
+merged into one instance with m = k (`make extracted`).
 
 ```
             +------------------- integrator core -------------------------+
