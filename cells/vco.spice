@@ -57,7 +57,7 @@ xmpm   vn    ga    VDD  VDD  sg13_lv_pmos w=10u  l=1u m=2
 * summed current does not move with the sheet resistance. A mirror of IBIAS
 * scaled as 1/R^2 and rose with temperature, which put the 20 MHz control
 * anywhere from 0.2 V to 0.9 V.
-* 135u/0.5u (70 kohm): about 10 uA, puts 20 MHz at VCTRL = 0.6 V
+* 135u/0.5u (70 kohm): about 10 uA, 20 MHz at 0.57 V at tt, 0.43 to 0.78 V over corners
 xrf    VDD   vn    VSS       rppd w=0.5u l=135u b=0
 * 4u/1u and 2u/1u: ring current is half the summed current
 xmnd   vn    vn    VSS  VSS  sg13_lv_nmos w=4u   l=1u
