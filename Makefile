@@ -58,27 +58,37 @@ lock: deps rtl layout
 bench: deps rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-model: deps
-	$(PYTHON) -m model.loop
+# MODEL_OPTIONS takes the scan's own options, for example --aid bound (python3 -m model.loop -h).
+# Only the default scan rewrites model/stretches.csv.
+MODEL_OPTIONS ?=
 
-# Lock bench at tt on the three worst stretches of the model scan at nominal K/Kc, the three
-# side by side, each in its own folder (about an hour on 8 cores, outside CI)
+model: deps
+	$(PYTHON) -m model.loop $(MODEL_OPTIONS)
+
+# Lock bench on the three worst stretches of the model scan, side by side, each at the corner
+# whose K/Kc lies nearest the one that found it (about an hour on 8 cores, outside CI). The
+# corners' K/Kc come from the model's last record of k_over_kc_forced unless CORNER_RATIOS gives
+# them, for example CORNER_RATIOS="tt=0.16 ss_cold=0.18 ff_hot=0.155".
+CORNER_RATIOS ?=
+
 model-check: deps rtl
 	mkdir -p $(BUILD)/model-check
-	$(PYTHON) -m model.loop --check-stretches > $(BUILD)/model-check/stretches.txt
-	pids=""; for stretch in $$(cat $(BUILD)/model-check/stretches.txt); do \
-	    name=$$(echo $$stretch | tr ',' '_'); \
-	    ALOTRACK_STRETCH=$$stretch signoff sim $(CONFIG) lock --corner tt \
+	$(PYTHON) -m model.loop --check-stretches $(CORNER_RATIOS) > $(BUILD)/model-check/stretches.txt
+	pids=""; while read corner stretch found; do \
+	    name=$${corner}_$$(echo $$stretch | tr ',' '_'); \
+	    ALOTRACK_STRETCH=$$stretch signoff sim $(CONFIG) lock --corner $$corner \
 	        --out $(BUILD)/model-check/sim_$$name > $(BUILD)/model-check/lock_$$name.txt 2>&1 & \
 	    pids="$$pids $$!"; \
-	done; \
+	done < $(BUILD)/model-check/stretches.txt; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for file in $(BUILD)/model-check/lock_*.txt; do \
-	    echo "$$file:"; grep -o "lock_symbols=[^,]*\|vctrl_settle_[a-z]*_symbols=[^,]*\|phase_settle_[a-z]*_symbols=[^,]*\|slips_[a-z]*=[^,]*\|k_over_kc_forced=[^,]*" $$file | tr '\n' ' '; echo; \
-	done; \
-	ratio=$$(grep -ho "k_over_kc_forced=[0-9.]*" $(BUILD)/model-check/lock_*.txt | head -n 1 | cut -d= -f2); \
-	if [ -z "$$ratio" ]; then echo "no K/Kc in the lock runs' output"; exit 1; fi; \
-	$(PYTHON) -m model.loop --readings $$ratio $$(cat $(BUILD)/model-check/stretches.txt) || status=1; \
+	while read corner stretch found; do \
+	    file=$(BUILD)/model-check/lock_$${corner}_$$(echo $$stretch | tr ',' '_').txt; \
+	    echo "$$corner, stretch $$stretch, found at K/Kc $$found:"; \
+	    grep -o "\(lock_symbols\|[a-z]*_settle_[a-z]*_symbols\|slips_[a-z]*\|release_phase[a-z_]*\|decision_errors\|k_over_kc_forced\) *= *[^, ]*" $$file | tr -d ' ' | tr '\n' ' '; echo; \
+	    ratio=$$(grep -o "k_over_kc_forced *= *[0-9.]*" $$file | head -n 1 | tr -d ' ' | cut -d= -f2); \
+	    if [ -z "$$ratio" ]; then echo "no K/Kc in $$file"; status=1; continue; fi; \
+	    $(PYTHON) -m model.loop --readings $$ratio $$stretch || status=1; \
+	done < $(BUILD)/model-check/stretches.txt; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,7 @@
 # loop.py  sampled model of the wave-difference timing loop
 # ------------------------------------------------------------------------------
 
+import argparse
 import csv
 import sys
 import time
@@ -21,18 +22,29 @@ HOLD_STEP      = 0.01         # releases are held 1% fast and 1% slow
 STRETCH        = 180          # symbols read after release
 DECIDE_AFTER   = 150
 REFERENCE_LEAD = 140          # the reference is released this many symbols earlier
-STREAM_LENGTH  = 22000
+PERIOD         = 2 ** 20 - 1  # scrambler period, symbols
+STREAM_LENGTH  = PERIOD + 400  # every scanned start with its stretch
+LOCK_LIMIT     = 150          # the specification's lock row, symbols
 
 NOMINAL_K_OVER_KC = 0.19
-SCAN_RATIOS       = (0.13, 0.15, 0.17, 0.19, 0.21, 0.23, 0.25)
+SCAN_RATIOS       = (0.15, 0.16, 0.17, 0.18, 0.19, 0.20, 0.21, 0.22, 0.23)
 SCAN_DELAYS       = (0.3, 0.4)
-SCAN_STEP         = 10        # symbols between scanned starts
+SCAN_STEP         = 50        # symbols between scanned starts
+BATCH_STARTS      = 400       # starts run as one numpy batch
+TASK_STARTS       = 2000      # starts handed to a worker at a time
+NORMAL_PHASE      = 0.25      # release phases up to this far from the null count as normal, UI
 PHASES            = np.round(np.arange(-0.50, 0.50, 0.05), 2)
 LEADS             = tuple(range(80, 201, 10))
 LEAD_SHARE        = 0.02      # reference residue allowed, share of the VCTRL band
-LOCKED_AFTER      = 600       # symbols after which the long reference counts as fully locked
-LOCK_MARGIN       = 120       # worst scanned reading allowed, symbols
-WORKERS           = 2
+LEAD_STUDY        = 22000     # symbols of the stream over which the lead is studied
+LEAD_STEP         = 10
+LOCKED_AFTER      = 600       # symbols after which a long reference counts as fully locked
+LOCK_MARGIN       = 120       # the project's margin of 25% under the lock limit, symbols
+WORKERS           = 3
+
+# Last K/Kc of each corner from the lock bench's forced points (k_over_kc_forced), used only to
+# send each of the worst stretches to the corner nearest the K/Kc that found it
+CORNER_RATIOS = {"tt": 0.158, "ss_cold": 0.178, "ff_hot": 0.142}
 
 STRETCH_TABLE = Path(__file__).with_name("stretches.csv")
 
@@ -47,6 +59,13 @@ class Loop:
     vco_centre: float = 0.6       # control for 20 MHz
     delay: float = 0.3            # update after the frame centre, in frames
     offset: float = 0.0           # integrator input offset, V
+
+    # acquisition aids, off by default because the circuit has none
+    bound: float = np.inf         # largest |VL - VE| passed on the first bound_marks marks, V
+    bound_marks: int = 0
+    bound_skip: bool = False      # a mark over the bound is skipped as a zero, not clipped
+    early_ccen: float = 0.0       # part of Ccen that CT shares with on the first early_marks marks
+    early_marks: int = 0
 
     @property
     def transfer_gain(self):
@@ -132,25 +151,41 @@ def run_loop(loop, received, first_centre, frames, start_frequency, centre_contr
     total = loop.c1 + loop.ct
     c = first_centre.copy()
 
+    # Ccen in two sections: CT shares with early_ccen alone on the first early_marks marks,
+    # while the rest holds its preset and joins on the last of them
+    rest = loop.ccen - loop.early_ccen
+    held = centre.copy()
+    marks = np.zeros(batch, dtype=int)
+
     for frame in range(frames):
         f_old = loop.frequency(control)
         half = 0.5 / f_old
         early, middle, late = received(np.stack((c - half, c, c + half)))
-        decision = np.where(middle > received.threshold, 1, np.where(middle < -received.threshold, -1, 0))
+        sliced = np.where(middle > received.threshold, 1, np.where(middle < -received.threshold, -1, 0))
+        bounded = (marks < loop.bound_marks) & (sliced != 0)
+        marks = marks + (sliced != 0)
+        skipped = bounded & (np.abs(late - early) > loop.bound) if loop.bound_skip else False
+        decision = np.where(skipped, 0, sliced)
         mark = decision != 0
 
-        # transfer with CT across C1, then CT shares with Ccen
-        charge = decision * loop.cu / 2 * (late - early) + total * loop.offset
+        # transfer with CT across C1
+        difference = np.where(bounded, np.clip(late - early, -loop.bound, loop.bound), late - early)
+        charge = decision * loop.cu / 2 * difference + total * loop.offset
         control = np.where(mark, (loop.c1 * (control - VREF) + loop.ct * (term - VREF) - charge) / total + VREF,
                            control)
-        centre = np.where(mark, (loop.ct * control + loop.ccen * centre) / (loop.ct + loop.ccen), centre)
+
+        # CT shares with Ccen
+        joined = np.where(marks >= loop.early_marks, rest, 0.0)
+        shared = (loop.ct * control + loop.early_ccen * centre + joined * held) / (loop.ct + loop.early_ccen + joined)
+        centre = np.where(mark, shared, centre)
+        held = np.where(mark & (joined > 0), shared, held)
         term = np.where(mark, centre, term)
 
         f_new = loop.frequency(control)
         centres[..., frame] = c
         controls[..., frame] = control
         updates[..., frame] = c + loop.delay * 2 / f_old
-        decisions[..., frame] = decision
+        decisions[..., frame] = sliced
         c = c + loop.delay * 2 / f_old + (1 - loop.delay) * 2 / f_new
     return Run(centres, controls, updates, decisions, start_control)
 
@@ -379,22 +414,48 @@ def nominal(k_over_kc=NOMINAL_K_OVER_KC):
     return loop, Stretch(shared["symbols"], start, shared["received"]), shared["null"], shared["kd"], \
         shared["symbols"]
 
+# ------------------------------------------------------------------------------
+# Acquisition aids
+# ------------------------------------------------------------------------------
+
+# Each aid acts on the first marks after every release, the reference's included. The bound
+# clips the wave difference that a mark transfers; the early share lets CT share with a small
+# section of Ccen while the rest holds its preset. Neither is in the circuit yet.
+AIDS = {
+    "none":   {},
+    "bound":  {"bound": 0.07, "bound_marks": 3},
+    "centre": {"early_ccen": 3.0e-12, "early_marks": 6},
+}
+
+
+def scan_loop(ratio, delay, aid, kd):
+    return replace(Loop().with_k_over_kc(ratio, kd), delay=delay, **AIDS[aid])
+
 
 # ------------------------------------------------------------------------------
-# Whole-stream scan
+# Whole-period scan
 # ------------------------------------------------------------------------------
 
-def long_reference(loop, received, null):
-    """One reference through the whole stream: jitter, slips and errors of a locked loop."""
+def long_reference(loop, received, null, segment=LEAD_STUDY):
+    """Locked references through the whole stream: jitter, slips and errors of a locked loop.
+
+    The stream is cut into segments run as one batch, each released at the null at 20.00 MHz
+    and read from LOCKED_AFTER symbols on. The first segment also serves the lead study.
+    """
     span = received.pulse.span
-    frames = STREAM_LENGTH - span - 20
-    run = run_loop(loop, received, span * UI + null, frames, VCO_HZ)
-    index, phase = measure.symbol_phase(run.centres[0], null)
-    locked = index >= LOCKED_AFTER
-    counts = np.bincount(index[locked] - LOCKED_AFTER)[:-1]
-    errors = np.sum(run.decisions[0][locked] != received.symbols[index[locked]])
-    return run, {"jitter": float(np.std(phase[locked])), "locked_slips": int(np.sum(counts != 1)),
-                 "locked_errors": int(errors)}
+    frames = segment - span - 20
+    last = len(received.symbols) - frames - 20
+    releases = np.unique(np.append(np.arange(span, last, frames - LOCKED_AFTER), last))
+    run = run_loop(loop, received, releases * UI + null, frames, VCO_HZ)
+    index, phase = measure.symbol_phase(run.centres, null)
+    locked = index >= releases[:, None] + LOCKED_AFTER
+    slips = 0
+    for row, release in enumerate(releases):
+        counts = np.bincount(index[row][locked[row]] - release - LOCKED_AFTER)[:-1]
+        slips += int(np.sum(counts != 1))
+    errors = np.sum(run.decisions[locked] != received.symbols[index[locked]])
+    return run, {"jitter": float(np.std(phase[locked])), "locked_slips": slips, "locked_errors": int(errors),
+                 "locked_symbols": int(np.sum(locked))}
 
 
 def lead_residue(loop, received, null, long_run, starts, leads=LEADS):
@@ -411,36 +472,91 @@ def lead_residue(loop, received, null, long_run, starts, leads=LEADS):
     return shares
 
 
-def scan_case(case):
-    """Lead study and whole-stream scan of one K/Kc and delay (runs in a worker)."""
-    ratio, delay = case
+def reference_case(case):
+    """Long locked references and the lead study of one K/Kc and delay (runs in a worker)."""
+    ratio, delay, aid = case
     shared = setting()
     received, null = shared["received"], shared["null"]
-    loop = replace(Loop().with_k_over_kc(ratio, shared["kd"]), delay=delay)
+    loop = scan_loop(ratio, delay, aid, shared["kd"])
     began = time.process_time()
-
     run, locked = long_reference(loop, received, null)
-    study_starts = np.arange(LOCKED_AFTER, STREAM_LENGTH - STRETCH - 20, SCAN_STEP)
+    study_starts = np.arange(LOCKED_AFTER, LEAD_STUDY - STRETCH - 20, LEAD_STEP)
     shares = lead_residue(loop, received, null, run, study_starts)
+    return {"shares": shares, "cpu": time.process_time() - began, **locked}
 
-    starts = scan_starts(received)
+
+def scan_part(part):
+    """Lock readings of one K/Kc, delay and aid over some of the starts (runs in a worker)."""
+    ratio, delay, aid, starts = part
+    shared = setting()
+    loop = scan_loop(ratio, delay, aid, shared["kd"])
+    began = time.process_time()
     found = {key: [] for key in ("lock", "slips", "errors")}
-    for chunk in np.array_split(starts, max(1, len(starts) // 200)):
-        part = read_releases(loop, received, null, chunk, PHASES)
-        found["lock"].append(part["lock"])
-        found["slips"].append(part["slips"])
-        found["errors"].append(part["errors"])
-    found = {key: np.concatenate(value) for key, value in found.items()}
-    return {"ratio": ratio, "delay": delay, "kvco": loop.kvco, "starts": starts, "shares": shares,
-            "cpu": time.process_time() - began, **locked, **found}
+    for batch in np.array_split(starts, int(np.ceil(len(starts) / BATCH_STARTS))):
+        readings = read_releases(loop, shared["received"], shared["null"], batch, PHASES)
+        for key in found:
+            found[key].append(readings[key])
+    return {key: np.concatenate(value) for key, value in found.items()}, time.process_time() - began
 
 
-def scan_starts(received):
-    first = REFERENCE_LEAD + received.pulse.span
-    return np.arange(first, STREAM_LENGTH - STRETCH - 20, SCAN_STEP)
+def scan_starts(step=SCAN_STEP, offset=0):
+    """Starts over exactly one scrambler period, the first one with room for the reference's lead."""
+    first = REFERENCE_LEAD + line.ReceivedPulse().span
+    return np.arange(first + offset, first + PERIOD, step)
 
 
-def summary(case):
+def scan(ratios, delays, aid, starts, workers=WORKERS, study=True):
+    """Readings of every (K/Kc, delay) case over the starts, on `workers` processes."""
+    cases = [(ratio, delay) for ratio in ratios for delay in delays]
+    pieces = np.array_split(starts, int(np.ceil(len(starts) / TASK_STARTS)))
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        studies = [pool.submit(reference_case, (ratio, delay, aid)) if study else None for ratio, delay in cases]
+        parts = [[pool.submit(scan_part, (ratio, delay, aid, piece)) for piece in pieces] for ratio, delay in cases]
+        results = []
+        for (ratio, delay), future, case_parts in zip(cases, studies, parts):
+            found = [part.result() for part in case_parts]
+            case = {key: np.concatenate([readings[key] for readings, _ in found]) for key in ("lock", "slips", "errors")}
+            case.update(ratio=ratio, delay=delay, aid=aid, starts=starts, cpu=sum(cpu for _, cpu in found))
+            if future is not None:
+                reference = future.result()
+                case["cpu"] += reference.pop("cpu")
+                case.update(reference)
+            results.append(case)
+    return results
+
+
+def scan_summary(lock, starts, delays, phases=PHASES, limit=LOCK_LIMIT):
+    """Median, 99th percentile, worst with its place and count over the limit of readings over
+    (delay, start, phase)."""
+    lock = np.asarray(lock)
+    worst = np.unravel_index(np.argmax(lock), lock.shape)
+    return {
+        "median": float(np.median(lock)),
+        "p99": float(np.percentile(lock, 99)),
+        "worst": int(lock[worst]),
+        "delay": float(delays[worst[0]]),
+        "start": int(starts[worst[1]]),
+        "phase": float(phases[worst[2]]),
+        "over": int(np.sum(lock > limit)),
+        "starts_over": int(np.sum(np.any(lock > limit, axis=(0, 2)))),
+        "over_margin": int(np.sum(lock > LOCK_MARGIN)),
+    }
+
+
+def ratio_summary(cases, ratio):
+    """scan_summary of one K/Kc over both delays, and over the normal release phases alone."""
+    chosen = [case for case in cases if case["ratio"] == ratio]
+    lock = np.stack([case["lock"] for case in chosen])
+    delays = [case["delay"] for case in chosen]
+    normal = np.abs(PHASES) <= NORMAL_PHASE + 1e-9
+    found = scan_summary(lock, chosen[0]["starts"], delays)
+    inner = scan_summary(lock[:, :, normal], chosen[0]["starts"], delays, PHASES[normal])
+    found.update(normal_median=inner["median"], normal_worst=inner["worst"])
+    return found
+
+
+def case_row(case):
+    """Per-delay details of one case: slips and decision errors of the releases."""
     lock = case["lock"]
     worst = np.unravel_index(np.argmax(lock), lock.shape)
     slipped = case["slips"].sum(axis=2)
@@ -451,8 +567,8 @@ def summary(case):
         "start": int(case["starts"][worst[0]]),
         "phase": float(PHASES[worst[1]]),
         "slips_there": int(slipped[worst]),
-        "over120": int(np.sum(lock > 120)),
-        "over150": int(np.sum(lock > 150)),
+        "over120": int(np.sum(lock > LOCK_MARGIN)),
+        "over150": int(np.sum(lock > LOCK_LIMIT)),
         "slipping": int(np.sum(slipped > 0)),
         "slips": int(slipped.sum()),
         "errors": int(case["errors"].sum()),
@@ -465,21 +581,23 @@ def worst_stretches(cases, count=3):
     best = {}
     for case in cases:
         per_start = case["lock"].max(axis=1)
-        for row, start in enumerate(case["starts"]):
+        for row in np.nonzero(per_start >= np.sort(per_start)[-count])[0]:
+            start = int(case["starts"][row])
             column = int(np.argmax(case["lock"][row]))
-            entry = (int(per_start[row]), int(start), float(PHASES[column]), case["delay"],
+            entry = (int(per_start[row]), start, float(PHASES[column]), case["delay"],
                      int(case["slips"][row, column].sum()))
-            if entry[0] > best.get(int(start), (-1,))[0]:
-                best[int(start)] = entry
+            if entry[0] > best.get(start, (-1,))[0]:
+                best[start] = entry
     return sorted(best.values(), key=lambda entry: (-entry[0], entry[1]))[:count]
 
 
-def write_stretches(cases, path=STRETCH_TABLE):
+def write_stretches(cases, step, path=STRETCH_TABLE):
     with open(path, "w", newline="") as handle:
-        handle.write("# generated by make model from model/loop.py; worst readings of the whole-stream scan\n")
+        handle.write(f"# generated by make model from model/loop.py; worst readings of the plain loop, every "
+                     f"{step}th start over the whole scrambler period\n")
         writer = csv.writer(handle)
         writer.writerow(["k_over_kc", "rank", "start", "phase_ui", "delay", "lock_symbols", "slips"])
-        for ratio in SCAN_RATIOS:
+        for ratio in sorted({case["ratio"] for case in cases}):
             found = worst_stretches([case for case in cases if case["ratio"] == ratio])
             for rank, (lock, start, phase, delay, slips) in enumerate(found, start=1):
                 writer.writerow([f"{ratio:.2f}", rank, start, f"{phase:+.2f}", f"{delay:.1f}", lock, slips])
@@ -489,7 +607,7 @@ def write_stretches(cases, path=STRETCH_TABLE):
 # Design table
 # ------------------------------------------------------------------------------
 
-def design_table():
+def design_table(aid="none", step=SCAN_STEP, offset=0, ratios=SCAN_RATIOS, write=True):
     began = time.time()
     shared = setting()
     loop = Loop().with_k_over_kc(NOMINAL_K_OVER_KC, shared["kd"])
@@ -500,16 +618,28 @@ def design_table():
           f"Cu {loop.cu * 1e12:.2f} pF a channel, Ccen {loop.ccen * 1e12:.1f} pF "
           f"(share {loop.centre_share:.4f} = 1/{1 / loop.centre_share:.1f})")
     print(f"transfer gain (Cu/2)/(C1+CT) = {loop.transfer_gain:.3f}, Kc = 2(2C1+CT)/(C1+CT) = {loop.kc:.3f}")
+    aided = replace(loop, **AIDS[aid])
+    if aid == "bound":
+        print(f"aid 'bound': |VL - VE| clipped to {aided.bound * 1e3:.0f} mV on the first {aided.bound_marks} marks "
+              f"after release, a VCTRL step of at most {aided.transfer_gain * aided.bound * 1e3:.1f} mV from the "
+              "transfer")
+    elif aid == "centre":
+        share = aided.ct / (aided.ct + aided.early_ccen)
+        print(f"aid 'centre': CT shares with {aided.early_ccen * 1e12:.2f} pF of Ccen (share 1/{1 / share:.1f}) on "
+              f"the first {aided.early_marks} marks after release, the other "
+              f"{(aided.ccen - aided.early_ccen) * 1e12:.2f} pF holding its preset and joining on the last of them")
+    else:
+        print("plain loop, no acquisition aid")
 
-    cases = [(ratio, delay) for ratio in SCAN_RATIOS for delay in SCAN_DELAYS]
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        results = list(pool.map(scan_case, cases))
+    starts = scan_starts(step, offset)
+    results = scan(ratios, SCAN_DELAYS, aid, starts)
 
     # reference lead
     print()
     print(f"Reference lead: largest |VCTRL| difference over stretch symbols 0 to {STRETCH - 1} between a reference "
           f"released LEAD symbols ahead (at the null, 20.00 MHz) and one locked since symbol {pulse.span}, "
-          f"over starts from {LOCKED_AFTER} every {SCAN_STEP}, as a share of the fast release's band")
+          f"over starts from {LOCKED_AFTER} to {LEAD_STUDY - STRETCH - 20} every {LEAD_STEP}, as a share of the "
+          "fast release's band")
     print("band = 0.05 x |VCTRL(20.20 MHz) - VCTRL(20.00 MHz)| = 0.05 x (20 MHz / Kvco) x ln 1.01")
     print("K/Kc  delay  band (mV)  " + "  ".join(f"{lead:>6d}" for lead in LEADS))
     for case in results:
@@ -529,41 +659,79 @@ def design_table():
     if chosen != REFERENCE_LEAD:
         print(f"REFERENCE_LEAD {REFERENCE_LEAD} is not the lead found here")
 
-    # whole-stream scan
-    starts = results[0]["starts"]
+    # whole-period scan
     print()
-    print(f"Whole-stream scan: {len(starts)} starts from {starts[0]} to {starts[-1]} every {SCAN_STEP}, "
-          f"phases {PHASES[0]:+.2f} to {PHASES[-1]:+.2f} UI, lead {REFERENCE_LEAD}, stretch {STRETCH}")
-    print("K/Kc  Kvco    delay  median  p99    worst  at start, phase  slips  >120  >150  "
+    print(f"Whole-period scan: {len(starts)} starts from {starts[0]} to {starts[-1]} every {step} "
+          f"(period {PERIOD}), phases {PHASES[0]:+.2f} to {PHASES[-1]:+.2f} UI, lead {REFERENCE_LEAD}, "
+          f"stretch {STRETCH}")
+    print(f"Locked references: {results[0]['locked_symbols']} symbols a case, read from {LOCKED_AFTER} symbols "
+          "after each segment's release")
+    print("K/Kc  Kvco    delay  median  p99    worst  at start, phase   slips  >120  >150  "
           "slipping  slips  errors  jitter (UI rms)  locked-run slips, errors")
     for case in results:
-        row = summary(case)
-        print(f"{case['ratio']:.2f}  {case['kvco'] / 1e6:5.2f}  {case['delay']:.1f}    {row['median']:5.1f}  "
-              f"{row['p99']:5.1f}  {row['worst']:5d}  {row['start']:5d}, {row['phase']:+.2f}   {row['slips_there']:5d}  "
+        row = case_row(case)
+        kvco = loop.with_k_over_kc(case["ratio"], shared["kd"]).kvco
+        print(f"{case['ratio']:.2f}  {kvco / 1e6:5.2f}  {case['delay']:.1f}    {row['median']:5.1f}  "
+              f"{row['p99']:5.1f}  {row['worst']:5d}  {row['start']:7d}, {row['phase']:+.2f}  {row['slips_there']:5d}  "
               f"{row['over120']:4d}  {row['over150']:4d}  {row['slipping']:8d}  {row['slips']:5d}  "
               f"{row['errors']:6d}  {case['jitter']:15.4f}  {case['locked_slips']}, {case['locked_errors']}")
 
+    # each K/Kc over both delays
+    print()
+    print(f"Each K/Kc over both delays ({2 * len(starts) * len(PHASES)} readings); normal phases are those within "
+          f"{NORMAL_PHASE} UI of the null")
+    print("K/Kc  median  p99    worst  at start, phase, delay   >150  starts >150  >120  normal median, worst")
+    summaries = {}
+    for ratio in ratios:
+        row = summaries[ratio] = ratio_summary(results, ratio)
+        print(f"{ratio:.2f}  {row['median']:6.1f}  {row['p99']:5.1f}  {row['worst']:5d}  {row['start']:7d}, "
+              f"{row['phase']:+.2f}, {row['delay']:.1f}   {row['over']:4d}  {row['starts_over']:11d}  "
+              f"{row['over_margin']:4d}  {row['normal_median']:6.1f}, {row['normal_worst']:3d}")
+
     # window
     print()
-    inside = [ratio for ratio in SCAN_RATIOS
-              if all(summary(case)["worst"] <= LOCK_MARGIN for case in results if case["ratio"] == ratio)]
-    print(f"K/Kc with the worst reading at most {LOCK_MARGIN} symbols at both delays: "
-          + ", ".join(f"{ratio:.2f}" for ratio in inside))
+    for limit, name in ((LOCK_LIMIT, "the lock limit"), (LOCK_MARGIN, "the 25% margin")):
+        inside = [ratio for ratio in ratios if summaries[ratio]["worst"] <= limit]
+        print(f"K/Kc with the worst reading at most {limit} symbols ({name}) at both delays: "
+              + (", ".join(f"{ratio:.2f}" for ratio in inside) or "none"))
 
-    write_stretches(results)
-    print(f"worst stretches written to {STRETCH_TABLE.name}")
+    if write:
+        write_stretches(results, step)
+        print(f"worst stretches written to {STRETCH_TABLE.name}")
     print(f"scan time {time.time() - began:.0f} s on {WORKERS} processes, "
           f"{sum(case['cpu'] for case in results):.0f} s of processor time")
     return results
 
 
-def check_stretches(k_over_kc=NOMINAL_K_OVER_KC):
-    """START,PHASE of the three worst stretches at this K/Kc, one a line."""
-    rows = [row for row in stretch_table() if abs(row["k_over_kc"] - k_over_kc) < 1e-9]
-    if not rows:
-        raise SystemExit(f"no stretch of K/Kc {k_over_kc} in {STRETCH_TABLE.name}")
-    for row in rows:
-        print(f"{row['start']},{row['phase']:+.2f}")
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def check_stretches(corner_ratios=CORNER_RATIOS, count=3, path=STRETCH_TABLE):
+    """CORNER START,PHASE K/Kc of the worst stretches of the table, one a line, each sent to the
+    corner whose K/Kc is nearest the one that found it.
+
+    Many stretches read 181 (never settled), so equal readings go first to the K/Kc nearest a
+    corner, then to the lower start.
+    """
+    def distance(row):
+        return min(abs(ratio - row["k_over_kc"]) for ratio in corner_ratios.values())
+
+    def order(row):
+        return -row["lock"], round(distance(row), 6), row["start"]
+
+    best = {}
+    for row in stretch_table(path):
+        if row["start"] not in best or order(row) < order(best[row["start"]]):
+            best[row["start"]] = row
+    worst = sorted(best.values(), key=order)[:count]
+    if len(worst) < count:
+        raise SystemExit(f"fewer than {count} stretches in {path.name}")
+    lines = []
+    for row in worst:
+        corner = min(corner_ratios, key=lambda name: abs(corner_ratios[name] - row["k_over_kc"]))
+        lines.append(f"{corner} {row['start']},{row['phase']:+.2f} {row['k_over_kc']:.2f}")
+    return lines
 
 
 def check_readings(k_over_kc, stretches):
@@ -578,16 +746,43 @@ def check_readings(k_over_kc, stretches):
         for delay in SCAN_DELAYS:
             loop = replace(Loop().with_k_over_kc(k_over_kc, shared["kd"]), delay=delay)
             found = lock_reading(loop, stretch, shared["null"], float(phase))
-            print(f"start {int(start):5d}  phase {float(phase):+.2f}  delay {delay:.1f}  lock {found['lock']:3d}  "
+            print(f"start {int(start):7d}  phase {float(phase):+.2f}  delay {delay:.1f}  lock {found['lock']:3d}  "
                   f"vctrl {found['vctrl'][0]:3d} {found['vctrl'][1]:3d}  phase {found['phase'][0]:3d} "
                   f"{found['phase'][1]:3d}  slips {found['slips'][0]} {found['slips'][1]}  "
                   f"errors {found['errors']}")
 
 
-if __name__ == "__main__":
-    if sys.argv[1:] == ["--check-stretches"]:
-        check_stretches()
-    elif sys.argv[1:2] == ["--readings"] and len(sys.argv) > 3:
-        check_readings(float(sys.argv[2]), sys.argv[3:])
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m model.loop", description="sampled-loop design model")
+    parser.add_argument("--aid", choices=sorted(AIDS), default="none", help="acquisition aid of the scan")
+    parser.add_argument("--step", type=int, default=SCAN_STEP, help="symbols between scanned starts")
+    parser.add_argument("--offset", type=int, default=0, help="first scanned start after the earliest one")
+    parser.add_argument("--ratios", type=lambda text: tuple(float(value) for value in text.split(",")),
+                        default=SCAN_RATIOS, help="K/Kc values, comma-separated")
+    parser.add_argument("--check-stretches", nargs="*", metavar="CORNER=K/KC",
+                        help="worst stretches with their corners, for make model-check")
+    parser.add_argument("--readings", nargs="+", metavar="K/KC START,PHASE",
+                        help="model readings at one K/Kc of the lock bench's stretches")
+    return parser.parse_args(argv)
+
+
+def main(argv):
+    options = arguments(argv)
+    if options.check_stretches is not None:
+        ratios = dict(CORNER_RATIOS)
+        for named in options.check_stretches:
+            corner, ratio = named.split("=")
+            ratios[corner] = float(ratio)
+        print("\n".join(check_stretches(ratios)))
+    elif options.readings is not None:
+        if len(options.readings) < 2:
+            raise SystemExit("--readings needs a K/Kc and at least one START,PHASE")
+        check_readings(float(options.readings[0]), options.readings[1:])
     else:
-        design_table()
+        default = (options.aid == "none" and options.step == SCAN_STEP and options.offset == 0
+                   and options.ratios == SCAN_RATIOS)
+        design_table(options.aid, options.step, options.offset, options.ratios, write=default)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

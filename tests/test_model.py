@@ -79,6 +79,103 @@ def test_a_zero_leaves_the_control_alone():
 
 
 # ------------------------------------------------------------------------------
+# Acquisition aids
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_bound_clips_the_first_marks_and_no_later_one(sign):
+    base = loop.Loop()
+    bounded = replace(base, bound=0.05, bound_marks=2)
+    line = Ramp(sign * 0.3, sign * 2e6)                  # 0.1 V of wave difference a mark
+    runs = {marks: loop.run_loop(replace(bounded, bound_marks=marks), line, 50e-9, 3, 20e6)
+            for marks in (0, 2, 3)}
+    start = runs[2].start_control[0]
+    total = base.c1 + base.ct
+
+    # first two updates carry (Cu/2) x 0.05 V, the CT term of the second included
+    first = start - (base.cu / 2) * 0.05 / total
+    centre = (base.ct * first + base.ccen * start) / (base.ct + base.ccen)
+    second = (base.c1 * (first - loop.VREF) + base.ct * (centre - loop.VREF)
+              - (base.cu / 2) * 0.05) / total + loop.VREF
+    assert runs[2].controls[0, :2] == pytest.approx([first, second], abs=1e-12)
+    assert runs[2].controls[0, 0] - start == pytest.approx(-bounded.transfer_gain * 0.05, rel=1e-9)
+
+    # the third mark is passed whole
+    assert abs(runs[2].controls[0, 0] - start) < abs(runs[0].controls[0, 0] - start)
+    assert runs[2].controls[0, 2] != pytest.approx(runs[3].controls[0, 2], abs=1e-6)
+
+
+def test_bound_leaves_a_small_update_alone():
+    line = Ramp(0.3, 2e6)
+    plain = loop.run_loop(loop.Loop(), line, 50e-9, 4, 20e6)
+    bounded = loop.run_loop(replace(loop.Loop(), bound=0.2, bound_marks=3), line, 50e-9, 4, 20e6)
+    assert np.array_equal(plain.controls, bounded.controls)
+
+
+def test_early_share_moves_the_centre_by_its_own_share():
+    base = loop.Loop()
+    early = replace(base, early_ccen=3e-12, early_marks=3)
+    line = Ramp(0.3, 2e6)
+    plain = loop.run_loop(base, line, 50e-9, 2, 20e6)
+    aided = loop.run_loop(early, line, 50e-9, 2, 20e6)
+    start, first = plain.start_control[0], plain.controls[0, 0]
+    assert aided.controls[0, 0] == first
+
+    # the second update differs only by CT's term, the centre after the first share
+    centre_plain = (base.ct * first + base.ccen * start) / (base.ct + base.ccen)
+    centre_aided = (base.ct * first + 3e-12 * start) / (base.ct + 3e-12)
+    expected = base.ct * (centre_aided - centre_plain) / (base.c1 + base.ct)
+    assert aided.controls[0, 1] - plain.controls[0, 1] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("section, marks", [(14.25e-12, 4), (3e-12, 1), (0.0, 0)])
+def test_early_share_that_joins_at_once_is_the_plain_loop(section, marks):
+    line = Ramp(-0.3, -2e6)
+    plain = loop.run_loop(loop.Loop(), line, 50e-9, 4, 19.8e6)
+    aided = loop.run_loop(replace(loop.Loop(), early_ccen=section, early_marks=marks), line, 50e-9, 4, 19.8e6)
+    assert aided.controls == pytest.approx(plain.controls, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Scan summary
+# ------------------------------------------------------------------------------
+
+def known_readings():
+    lock = np.arange(30).reshape(2, 5, 3) * 10.0          # 0 to 290, delay by start by phase
+    lock[0, 1, 2] = 300                                    # worst, at the first delay
+    return lock
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_summary_of_known_readings(reverse):
+    lock = known_readings()
+    starts, delays, phases = np.array([100, 150, 200, 250, 300]), [0.3, 0.4], np.array([-0.5, 0.0, 0.45])
+    if reverse:
+        lock, starts, delays, phases = lock[::-1, ::-1, ::-1], starts[::-1], delays[::-1], phases[::-1]
+    found = loop.scan_summary(lock, starts, delays, phases)
+    assert found["median"] == 155.0
+    assert found["p99"] == pytest.approx(290 + 0.71 * 10)
+    assert (found["worst"], found["start"], found["phase"], found["delay"]) == (300, 150, 0.45, 0.3)
+    assert found["over"] == 15                             # 160 to 290, and 300
+    assert found["starts_over"] == 5
+    assert found["over_margin"] == 18
+
+
+def test_scan_summary_picks_the_first_of_two_equal_worst():
+    lock = np.zeros((1, 3, 2))
+    lock[0, 0, 1] = lock[0, 2, 0] = 200
+    found = loop.scan_summary(lock, np.array([10, 20, 30]), [0.3], np.array([-0.5, 0.0]))
+    assert (found["worst"], found["start"], found["phase"], found["over"], found["starts_over"]) == (200, 10, 0.0, 2, 2)
+
+
+def test_scan_starts_cover_one_period_exactly():
+    starts = loop.scan_starts(50)
+    assert starts[0] == loop.REFERENCE_LEAD + 10
+    assert starts[-1] < starts[0] + loop.PERIOD <= starts[-1] + 50
+    assert starts[-1] + loop.STRETCH + 4 < loop.STREAM_LENGTH
+
+
+# ------------------------------------------------------------------------------
 # Batch against single runs and the bench's reading code
 # ------------------------------------------------------------------------------
 
@@ -181,6 +278,18 @@ def test_bench_stretch_fails_on_a_garbled_table(tmp_path):
     table.write_text("k_over_kc,rank,start\n0.15,1,x\n")
     with pytest.raises((KeyError, ValueError)):
         loop.bench_stretch(0.15, table)
+
+
+def test_check_stretches_sends_the_worst_to_the_nearest_corner(tmp_path):
+    table = tmp_path / "stretches.csv"
+    lines = ["# generated for a test", "k_over_kc,rank,start,phase_ui,delay,lock_symbols,slips",
+             "0.15,1,1000,-0.45,0.3,170,0", "0.15,2,2000,+0.40,0.3,150,1", "0.19,1,2000,-0.50,0.4,181,3",
+             "0.19,2,4000,+0.45,0.3,160,0", "0.23,1,3000,-0.40,0.3,181,5"]
+    table.write_text("\n".join(lines) + "\n")
+    assert loop.check_stretches({"low": 0.15, "high": 0.19}, path=table) == [
+        "high 2000,-0.50 0.19", "high 3000,-0.40 0.23", "low 1000,-0.45 0.15"]
+    assert loop.check_stretches({"low": 0.205, "high": 0.235}, path=table) == [
+        "high 3000,-0.40 0.23", "low 2000,-0.50 0.19", "low 1000,-0.45 0.15"]
 
 
 def test_committed_table_reads_again_from_the_model(shared):
