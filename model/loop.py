@@ -419,11 +419,13 @@ def nominal(k_over_kc=NOMINAL_K_OVER_KC):
 # ------------------------------------------------------------------------------
 
 # Each aid acts on the first marks after every release, the reference's included. The bound
-# clips the wave difference that a mark transfers; the early share lets CT share with a small
-# section of Ccen while the rest holds its preset. Neither is in the circuit yet.
+# clips the wave difference that a mark transfers; the skip treats a mark whose difference
+# passes the bound as a zero; the early share lets CT share with a small section of Ccen while
+# the rest holds its preset. None of them is in the circuit yet.
 AIDS = {
     "none":   {},
     "bound":  {"bound": 0.07, "bound_marks": 3},
+    "skip":   {"bound": 0.20, "bound_marks": 5, "bound_skip": True},
     "centre": {"early_ccen": 3.0e-12, "early_marks": 6},
 }
 
@@ -623,6 +625,9 @@ def design_table(aid="none", step=SCAN_STEP, offset=0, ratios=SCAN_RATIOS, write
         print(f"aid 'bound': |VL - VE| clipped to {aided.bound * 1e3:.0f} mV on the first {aided.bound_marks} marks "
               f"after release, a VCTRL step of at most {aided.transfer_gain * aided.bound * 1e3:.1f} mV from the "
               "transfer")
+    elif aid == "skip":
+        print(f"aid 'skip': a mark with |VL - VE| over {aided.bound * 1e3:.0f} mV is skipped as a zero on the first "
+              f"{aided.bound_marks} marks after release")
     elif aid == "centre":
         share = aided.ct / (aided.ct + aided.early_ccen)
         print(f"aid 'centre': CT shares with {aided.early_ccen * 1e12:.2f} pF of Ccen (share 1/{1 / share:.1f}) on "

@@ -112,6 +112,28 @@ def test_bound_leaves_a_small_update_alone():
     assert np.array_equal(plain.controls, bounded.controls)
 
 
+def test_skip_treats_a_large_first_mark_as_a_zero_but_slices_it():
+    line = Ramp(0.3, 2e6)
+    skipping = replace(loop.Loop(), bound=0.05, bound_marks=2, bound_skip=True)
+    run = loop.run_loop(skipping, line, 50e-9, 3, 20e6)
+    assert run.decisions[0].tolist() == [1, 1, 1]
+    assert run.controls[0, :2].tolist() == [run.start_control[0]] * 2
+    assert run.controls[0, 2] < run.start_control[0]
+
+    # a mark within the bound is transferred whole
+    plain = loop.run_loop(loop.Loop(), line, 50e-9, 3, 20e6)
+    wide = loop.run_loop(replace(skipping, bound=0.2), line, 50e-9, 3, 20e6)
+    assert np.array_equal(plain.controls, wide.controls)
+
+
+def test_every_named_aid_is_an_option_of_the_loop(shared):
+    assert loop.AIDS["none"] == {}
+    for aid in loop.AIDS:
+        aided = loop.scan_loop(0.17, 0.4, aid, shared["kd"])
+        assert aided.delay == 0.4
+        assert aided.k(shared["kd"]) / aided.kc == pytest.approx(0.17)
+
+
 def test_early_share_moves_the_centre_by_its_own_share():
     base = loop.Loop()
     early = replace(base, early_ccen=3e-12, early_marks=3)
