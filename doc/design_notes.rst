@@ -15,68 +15,10 @@ isolated-pulse response of the bench's line model (four RC sections, 400 ohm and
 at 5 MHz with the 50 ohm source and 0.5 pF of receiver load), updates only on marks, applies each
 VCTRL update 0.3 or 0.4 frame after the frame centre, and carries the slow centre, the 1% hold
 and release, and the preset of C1, CT and Ccen. Each release is read against a reference released
-at the null at 20.00 MHz 140 symbols earlier, with the reading code of the lock bench. Many
-releases are run as one numpy batch, so the model scans the whole stream.
+at the null at 20.00 MHz 140 symbols earlier, with the reading code of the lock bench. The line
+gives a received mark peak of 0.329 V and a data-averaged slope Kd of 1.05 V/UI at the null.
 
-The line gives a received mark peak of 0.329 V and a data-averaged slope Kd of 1.05 V/UI at the
-null. The scan covers every tenth start from 150 to 21,790 (2,165 starts), the 20 release phases
-from -0.50 to +0.45 UI and both update delays. The table gives its readings for the chosen values
-(model, run of ``make model``, 202 s on two processes). No run made a decision error after symbol
-150, and a 22,000-symbol locked reference made no slip and no error at any K/Kc.
-
-.. list-table::
-   :header-rows: 1
-
-   * - K/Kc
-     - Median (symbols)
-     - 99th percentile
-     - Worst, delay 0.3 / 0.4
-     - Worst at (start, phase)
-     - Phase jitter (UI rms)
-   * - 0.13
-     - 61
-     - 91
-     - 115 / 120
-     - 14670, -0.50 / 3030, +0.45
-     - 0.0104
-   * - 0.15
-     - 55
-     - 85
-     - 112 / 112
-     - 10610, +0.40
-     - 0.0118
-   * - 0.17
-     - 52
-     - 84
-     - 110 / 110
-     - 8510, +0.40
-     - 0.0133
-   * - 0.19
-     - 51
-     - 84
-     - 118 / 118
-     - 14710, -0.50
-     - 0.0149
-   * - 0.21
-     - 52
-     - 85
-     - 121 / 121
-     - 2320, -0.50
-     - 0.0166
-   * - 0.25
-     - 53
-     - 86 / 87
-     - 118 / 130
-     - 14710, -0.50 / 20050, -0.50
-     - 0.0202
-
-The worst readings are all cases in which the 1% slow release slips cycles during acquisition.
-The first values of the plan (C1 0.5 pF, CT 1.5 pF, Ccen 12 pF) read 135 to 181 symbols somewhere
-in the window, for example at start 2320 and -0.45 UI, where the slow release's first update
-is a large step followed by six zeros. Of the pairs tried (CT/C1 from 2 to 7, share from 1/6 to
-1/15) only CT/C1 of 6 with a share near 1/10.5 keeps every reading within 120 symbols from K/Kc
-0.13 to 0.19. The margin is small: a share of 1/10 or 1/11 already reads 121 to 128, so Ccen
-is a MIM capacitor. The chosen values follow.
+The chosen values are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -96,29 +38,203 @@ is a MIM capacitor. The chosen values follow.
    * - Ccen
      - 14.25 pF
      - slow centre of 1/10.5 per mark
-   * - K/Kc window
-     - 0.13 to 0.19
-     - worst scanned reading at most 120 symbols at both delays
    * - Kvco
-     - 12.2 MHz/V at tt
-     - K/Kc 0.16, the middle of the window
+     - 14 MHz/V at tt (V-to-I resistor 68 kohm)
+     - K/Kc at least 0.155 at every corner and 0.15 at every crossing
 
-Forced runs of the VCO and bias (schematic, gain in ln f between 0.5 and 0.7 V) give Kvco of
-12.2, 13.2 and 10.2 MHz/V at tt, ss_cold and ff_hot, 11.0 MHz/V at ff, 1.14 V, 85 C with wcs
-passives and 13.1 MHz/V at ss, 1.26 V, 0 C with bcs passives: K/Kc of 0.134 to 0.173.
+The scan covers exactly one period of the stream: every 50th start from 150 to 1,048,700 (20,972
+starts), the 20 release phases from -0.50 to +0.45 UI and both update delays, at K/Kc 0.15 to
+0.23. The locked references run through the whole period in 48 segments and made no slip and no
+error. The table gives the plain loop, which is the circuit as built (model, ``make model``,
+1,085 s on three processes beside other simulations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - K/Kc
+     - Median (symbols)
+     - 99th percentile
+     - Worst
+     - Worst at (start, phase, delay)
+     - Readings over 150 (starts)
+   * - 0.15
+     - 56
+     - 91
+     - 162
+     - 1048450, -0.50, 0.3
+     - 52 (6)
+   * - 0.16
+     - 54
+     - 90
+     - 160
+     - 957950, -0.30, 0.3
+     - 54 (7)
+   * - 0.17
+     - 53
+     - 90
+     - 159
+     - 1048450, -0.50, 0.3
+     - 54 (5)
+   * - 0.18
+     - 52
+     - 90
+     - 181
+     - 735550, -0.25, 0.3
+     - 62 (7)
+   * - 0.19
+     - 52
+     - 90
+     - 181
+     - 540000, -0.50, 0.3
+     - 65 (9)
+   * - 0.20
+     - 52
+     - 90
+     - 174
+     - 540000, -0.50, 0.4
+     - 62 (8)
+   * - 0.21
+     - 52
+     - 90
+     - 181
+     - 957950, -0.35, 0.3
+     - 56 (10)
+   * - 0.22
+     - 52
+     - 90
+     - 181
+     - 240700, -0.40, 0.3
+     - 56 (12)
+   * - 0.23
+     - 53
+     - 90
+     - 181
+     - 240700, -0.40, 0.3
+     - 48 (9)
+
+Five in six of the readings over 150 lie within the 11,500 symbols before the scrambler's
+all-ones state, where zero runs of 8 to 19 symbols follow each other. Both releases settle there
+without a slip, and no acquisition aid changes them. The rest are slips of the 1% slow release:
+its first frames fall near a symbol edge and take updates of 60 to 95 mV of either sign, a run of
+seven or more zeros then holds that step, and the phase drifts across the edge. The plain loop
+makes up to 17 decision errors after symbol 150 in such cases. The lock bench runs the worst
+stretch and phase of the scan at its corner's own K/Kc (``model/stretches.csv``).
+
+Three acquisition aids were modelled, each an option of the model that is off by default, and
+scanned over the same period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Aid (``make model MODEL_OPTIONS=...``)
+     - Worst (symbols)
+     - Readings over 150
+     - Normal lock
+   * - bound of 70 mV of wave difference on the first three marks (``--aid bound``)
+     - 162 to 181
+     - 52 to 83
+     - median 3 to 4 symbols longer
+   * - a 3 pF section of Ccen alone on the first six marks (``--aid centre``)
+     - 181 at every K/Kc
+     - 113 to 142
+     - median 55 to 57
+   * - a mark over 200 mV of wave difference on the first five marks is taken as a zero
+       (``--aid skip``)
+     - 159 to 162 (181 at 0.23); outside the all-ones region 155 to 160
+     - 44 to 62; outside the all-ones region 2 to 5 a K/Kc, against 2 to 21
+     - unchanged, no decision error after symbol 150
+
+The skip aid is the candidate for the circuit. It would need a counter of five sliced marks after
+TEST falls, a StrongARM pair that compares the held samples' difference against plus and minus
+200 mV, and a decision within about 5 ns between the late sample and the update. It is very
+sensitive to its threshold (180 or 220 mV reads four times worse outside the all-ones region),
+and no aid reaches the all-ones region, which needs a change of the loop itself. A lower mark
+threshold for the phase detector is not used, because it makes slips more frequent. The aid is
+not built, so the lock rows stand in ``signoff/pending`` with their figures.
 
 The reference lead was chosen with the same model: compared with a reference run through the
 whole stream, a lead of 140 symbols leaves at most 0.018 of the VCTRL band at the stretch (0.013
 at K/Kc 0.19), and 130 leaves 0.044.
 
 The lock bench's final runs keep trtol = 1 with a 0.2 ns step limit. A white period scatter added
-to the model's VCO, read against the band at K/Kc 0.19 with the loop values of the first landing
-(six seeds), shows what each measured
-time-step setting costs: 0.7 ps rms (trtol 1) leaves a residue of 0.09 of the band (median, 0.25
-worst) and no change of the lock reading; 3.4 ps (0.4 ns limit, trtol 1) 0.35 (0.97) and readings
-up to 18 symbols longer; 10.6 ps (trtol 2) 1.0 (2.9), readings up to 155; 41.5 ps (the default)
-3.8 (11), readings of 185 to 201, as the transistors showed. The 0.4 ns limit with trtol 1 would
-save about 12%.
+to the model's VCO, read against the band at K/Kc 0.19 (six seeds), shows what each time-step
+setting costs: 0.7 ps rms (trtol 1) leaves a residue of 0.09 of the band and no change of the lock
+reading, 3.4 ps (0.4 ns limit, trtol 1) readings up to 18 symbols longer, 10.6 ps (trtol 2)
+readings up to 155, and 41.5 ps (the default) readings of 185 to 201, as the transistors showed.
+
+1.1 VCO gain and centre
+-----------------------
+
+K/Kc is proportional to the VCO gain at the 20 MHz point, which the lock and phase benches take in
+ln f from forced points at 0.32, 0.60 and 0.90 V. The fixed part of the VCO current was a mirror
+of the beta-multiplier current, which scales as 1/(mu R^2), so the 20 MHz control moved from
+0.19 V (ff, 85 C, 1.14 V) to 0.92 V (ff, wcs, 1.26 V). It now comes from an rppd of 70 kohm from
+VDD into the summing diode, the same kind of device as the V-to-I resistor (68 kohm). The table
+gives the VCO alone at every corner and crossing (vco_gain and vco_vi_loop, schematic VCO with
+bias, ``signoff sim``). Block runs read K/Kc about 5% above the whole macro's forced points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - 20 MHz control (V)
+     - Kvco at 20 MHz (MHz/V)
+     - K/Kc
+     - V-to-I margin, worst level (deg)
+   * - tt
+     - 0.570
+     - 15.05
+     - 0.197
+     - 69.7
+   * - ss_cold
+     - 0.657
+     - 13.47
+     - 0.177
+     - 74.1
+   * - ff_hot
+     - 0.529
+     - 13.94
+     - 0.183
+     - 64.8
+   * - ss_cold_low (ss, 1.14 V, 0 C)
+     - 0.543
+     - 15.93
+     - 0.209
+     - 73.0
+   * - ff_hot_low (ff, 1.14 V, 85 C, bcs)
+     - 0.472
+     - 14.83
+     - 0.195
+     - 66.6
+   * - ss_bcs (ss, 1.20 V, 27 C, bcs)
+     - 0.437
+     - 15.06
+     - 0.198
+     - 70.0
+   * - ff_wcs (ff, 1.20 V, 27 C, wcs)
+     - 0.735
+     - 12.89
+     - 0.169
+     - 69.0
+   * - ff_wcs_high (ff, 1.26 V, 27 C, wcs)
+     - 0.781
+     - 12.46
+     - 0.163
+     - 68.2
+   * - ss_bcs_low (ss, 1.14 V, 27 C, bcs)
+     - 0.427
+     - 15.43
+     - 0.202
+     - 71.1
+
+The remaining spread is the sheet resistance (plus or minus 10%) and the supply (Kvco about as
+1/VDD at ff). The VDD term is not removed: a ring run from a fixed 0.95 V rail (an ideal source,
+tried outside the cell) held the gain within 13.0 to 14.3 MHz/V, but its frequency at 0.6 V then
+spread from 22.6 to 29.4 MHz, because the ring's charge per cycle follows threshold and
+temperature. No on-chip quantity without a stable reference tracks rppd, so Kvco keeps its
+resistor spread. At the eight mismatch samples at tt Kvco reads 13.81 to 14.39 MHz/V and the
+centre 19.63 to 21.63 MHz (vco_gain, ``signoff sim --samples 8``).
+
 
 2 Design failures
 =================
