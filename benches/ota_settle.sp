@@ -9,6 +9,12 @@ ota_settle  full-scale transfer settling of the integrator core
 .param swing={-0.6*rise*mark}
 .param vearly={0.6 - swing/2} vlate={0.6 + swing/2}
 
+* Cells that feed the core. The models configuration supplies them itself; the
+* drawn core's configuration takes these schematics beside the extracted core.
+.include cells/bias.spice
+.include cells/sequencer.spice
+.include cells/vco.spice
+
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
@@ -35,6 +41,8 @@ rtest  test0  test   1k
 * Frames of two 50 ns cycles with 2 ns non-overlap gaps, from phase drivers
 * of about 300 ohm. Frame 2 is the marked one, and its H3 (P1 from 251 ns) is
 * held for 225 ns so that the final value is read from a settled transfer.
+* The step is read again in the following H4, after the switches have given
+* back the charge that they took when they closed.
 vp1    p1s    0      pwl(0 0 1n 0 1.15n {vdd} 24n {vdd} 24.15n 0
 +                        51n 0 51.15n {vdd} 74n {vdd} 74.15n 0
 +                        101n 0 101.15n {vdd} 124n {vdd} 124.15n 0
@@ -94,6 +102,7 @@ cvco   vco_out 0     50f
 * ------------------------------------------------------------------------------
 
 .control
+set num_threads=1
 save v(out) v(vref) v(xef) v(xlf)
 let settle_worst = -1
 let error_worst = -1
@@ -102,6 +111,7 @@ let vref_worst = -1
 let settle_pos = -1
 let settle_neg = -1
 let cases = 0
+let step_faults = 0
 
 * Steps run towards the middle of the control range, so every case stays
 * between 0.25 V and 0.95 V.
@@ -115,7 +125,7 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
     alterparam mark = $mk
     alterparam rise = $&up
     reset
-    tran 0.2n 480n
+    tran 0.2n 502n
 
     * transfer start on the flipping switch of the mark
     let t_on = -1e30
@@ -129,12 +139,20 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
     let v_final = -1e30
     let r_start = -1e30
     let r_final = -1e30
+    let v_open = -1e30
+    let r_open = -1e30
     meas tran v_start find v(out) at=248n
     meas tran v_final find v(out) at=470n
     meas tran r_start find v(vref) at=248n
     meas tran r_final find v(vref) at=470n
+    meas tran v_open find v(out) at=500n
+    meas tran r_open find v(vref) at=500n
     if t_on < -1e29 | v_start < -1e29 | v_final < -1e29 | r_start < -1e29 | r_final < -1e29
       echo "Error: transfer at level $lv, mark $mk could not be measured"
+      quit 1
+    end
+    if v_open < -1e29 | r_open < -1e29
+      echo "Error: step after the transfer at level $lv, mark $mk could not be measured"
       quit 1
     end
     if t_on > 270n
@@ -142,14 +160,18 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
       quit 1
     end
 
-    * step against (Cu/2)(VL - VE)/(C1 + CT), 0.5 pF over 1.75 pF
-    let step = (v_final - r_final) - (v_start - r_start)
+    * step against (Cu/2)(VL - VE)/(C1 + CT), 0.5 pF over 1.75 pF, once the
+    * switches have opened
+    let step_open = (v_open - r_open) - (v_start - r_start)
     let expected = 0.6*up*0.5/1.75
-    let error_pct = 100*abs(step/expected - 1)
+    let error_pct = 100*abs(step_open/expected - 1)
     if error_pct > 5
-      echo "Error: step at level $lv, mark $mk is $&step V, expected $&expected V"
-      quit 1
+      echo "step at level $lv, mark $mk is $&step_open V, expected $&expected V"
+      let step_faults = step_faults + 1
     end
+
+    * settling band from the step inside the held transfer
+    let step = (v_final - r_final) - (v_start - r_start)
 
     let band = 0.002*abs(step)
     let deviation = abs(v(out) - v(vref) - v_final + r_final)
@@ -169,7 +191,7 @@ foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
     let settle = (t_settled - t_on)*1e9
     let settle_out = (t_out - t_on)*1e9
     let vref_move = 1e3*(vref_dev - vref_dev_low)
-    echo "case level $lv mark $mk: settle $&settle ns, OUT alone $&settle_out ns, step $&step V"
+    echo "case level $lv mark $mk: settle $&settle ns, OUT alone $&settle_out ns, step $&step_open V"
 
     let settle_worst = max(settle_worst, settle)
     let error_worst = max(error_worst, error_pct)
@@ -201,6 +223,12 @@ echo "settle_neg_ns = $&settle_neg_ns"
 echo "step_error_pct = $&step_error_pct"
 echo "settle_out_ns = $&settle_out_ns"
 echo "vref_move_mv = $&vref_move_mv"
+
+* A wrong step fails the run once every case has printed its settling.
+if step_faults > 0
+  echo "Error: $&step_faults of 16 steps more than 5% from (Cu/2)(VL - VE)/(C1 + CT)"
+  quit 1
+end
 .endc
 
 .end
