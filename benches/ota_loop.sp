@@ -17,6 +17,9 @@ ota_loop  integrator loop gain in the transfer phase
 vdd    vdd    0      {vdd}
 
 xbias  vdd 0 ib_ota ib_vco vref bias
+* sampler reference as in the top level
+xrvs   vref vrefs 0 rppd w=4u l=4u b=0
+xcvs   0 vrefs 0 0 sg13_lv_nmos w=10u l=10u m=440
 
 * ------------------------------------------------------------------------------
 * Phases held in the transfer of a positive mark
@@ -51,7 +54,7 @@ rforce vfsrc  vforce 1k
 * Integrator core
 * ------------------------------------------------------------------------------
 
-xcore  vdd 0 rxin vref out fb ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
+xcore  vdd 0 rxin vref vrefs out fb ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
 +      xef xlf xer xlr cti ctib cts ctsb core
 
 * ------------------------------------------------------------------------------

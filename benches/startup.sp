@@ -15,13 +15,17 @@ bias start-up from a supply ramp
 vsup  vsrc 0 pwl(0 0 {tdelay} 0 {tdelay + ramp} {vdd})
 rsup  vsrc vdd 10
 xbias vdd 0 ibo ibv vref bias
+* sampler reference as in the top level
+xrvs   vref vrefs 0 rppd w=4u l=4u b=0
+xcvs   0 vrefs 0 0 sg13_lv_nmos w=10u l=10u m=440
 
 * OTA and VCO reference inputs, diode-connected PMOS as in those blocks
 vmo   vdd ibo_m 0
 xmota ibo ibo ibo_m vdd sg13_lv_pmos w=4u l=2u
 xmvco ibv ibv vdd vdd sg13_lv_pmos w=4u l=2u
-* estimated VREF wire load
+* estimated VREF and VREFS wire loads
 cvr   vref 0 20f
+cvs   vrefs 0 20f
 
 * ------------------------------------------------------------------------------
 * Reference copy with the supply up
@@ -29,17 +33,21 @@ cvr   vref 0 20f
 vsupr vsrcr 0 {vdd}
 rsupr vsrcr vddr 10
 xbiasr vddr 0 ibor ibvr vrefr bias
+* sampler reference as in the top level
+xrvsr  vrefr vrefsr 0 rppd w=4u l=4u b=0
+xcvsr  0 vrefsr 0 0 sg13_lv_nmos w=10u l=10u m=440
 vmor  vddr ibor_m 0
 xmotar ibor ibor ibor_m vddr sg13_lv_pmos w=4u l=2u
 xmvcor ibvr ibvr vddr vddr sg13_lv_pmos w=4u l=2u
 cvrr  vrefr 0 20f
+cvsr  vrefsr 0 20f
 
 * timing parameters, carried to the control section as node voltages
 vtc   ntc  0 {tcross}
 vte   nte  0 {tend}
 
 .tran 10n {tend}
-.save i(vmo) i(vmor) v(vref) v(vrefr) v(vdd) v(ntc) v(nte)
+.save i(vmo) i(vmor) v(vref) v(vrefr) v(vrefs) v(vrefsr) v(vdd) v(ntc) v(nte)
 
 * ------------------------------------------------------------------------------
 * Settling
@@ -52,6 +60,7 @@ let tc = v(ntc)[0]
 let tlast = v(nte)[0]
 meas tran ib_work   avg i(vmor)  from=$&tc to=$&tlast
 meas tran vref_work avg v(vrefr) from=$&tc to=$&tlast
+meas tran vrefs_work avg v(vrefsr) from=$&tc to=$&tlast
 meas tran ib_start  find i(vmor) at=0
 let ibias_ua = ib_work*1e6
 let vref_v = vref_work
@@ -84,22 +93,42 @@ while idx > 0
   let idx = idx - 1
 end
 
+* the sampler reference behind its resistor and decoupling
+let sband = 0.05*vrefs_work
+let serr = abs(v(vrefs) - vrefs_work)
+let idx = length(time) - 1
+let sout_at = tc
+while idx > 0
+  if serr[idx] > sband
+    let sout_at = time[idx]
+    break
+  end
+  let idx = idx - 1
+end
+
 let ib_settle_us = (out_at - tc)*1e6
 let vref_settle_us = (vout_at - tc)*1e6
+let vrefs_settle_us = (sout_at - tc)*1e6
 if out_at < tc
   let ib_settle_us = 0
 end
 if vout_at < tc
   let vref_settle_us = 0
 end
-let settle_us = max(ib_settle_us, vref_settle_us)
+if sout_at < tc
+  let vrefs_settle_us = 0
+end
+let settle_us = max(ib_settle_us, max(vref_settle_us, vrefs_settle_us))
 if (ibias_ua < 5) | (ibias_ua > 20)
   let settle_us = (tlast - tc)*1e6
 end
 echo "ibias_ua = $&ibias_ua"
 echo "vref_v = $&vref_v"
+let vrefs_v = vrefs_work
+echo "vrefs_v = $&vrefs_v"
 echo "ib_settle_us = $&ib_settle_us"
 echo "vref_settle_us = $&vref_settle_us"
+echo "vrefs_settle_us = $&vrefs_settle_us"
 echo "settle_us = $&settle_us"
 .endc
 .end

@@ -24,6 +24,9 @@ transfer  integrator output step per mark with equal samples
 
 vdd    vdd    0      {vdd}
 xbias  vdd 0 ib_ota ib_vco vref bias
+* sampler reference as in the top level
+xrvs   vref vrefs 0 rppd w=4u l=4u b=0
+xcvs   0 vrefs 0 0 sg13_lv_nmos w=10u l=10u m=440
 
 * ------------------------------------------------------------------------------
 * Line input and force
@@ -61,7 +64,7 @@ rdneg  dneg0  dneg   1k
 
 xseq   vdd 0 p1 p2 dpos dneg test sae sal bte bteb btl btlb xbb xbbb xef xlf xer xlr
 +      cti ctib cts ctsb slck clkrec sequencer
-xcore  vdd 0 rxin vref out out ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
+xcore  vdd 0 rxin vref vrefs out out ib_ota test vforce sae sal bte bteb btl btlb xbb xbbb
 +      xef xlf xer xlr cti ctib cts ctsb core
 
 * counter starts in H4, so the first P1 is H1
@@ -81,6 +84,7 @@ rstop  xvco.r1 0     1k
 * estimated wires and inputs
 cvctrl out    0      20f
 cvref  vref   0      30f
+cvrefs vrefs  0      30f
 cslck  slck   0      60f
 cclk   clkrec 0      50f
 cvco   vco_out 0     50f

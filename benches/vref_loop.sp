@@ -1,4 +1,4 @@
-vref flipped follower loop gain
+vref buffer loop gain
 * ------------------------------------------------------------------------------
 * vref_loop.sp  VREF buffer loop gain and phase margin
 * ------------------------------------------------------------------------------
@@ -10,6 +10,9 @@ vref flipped follower loop gain
 * ------------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
 xbias vdd 0 ibo ibv vref bias
+* sampler reference as in the top level
+xrvs   vref vrefs 0 rppd w=4u l=4u b=0
+xcvs   0 vrefs 0 0 sg13_lv_nmos w=10u l=10u m=440
 
 * OTA and VCO reference inputs, diode-connected PMOS as in those blocks
 xmota ibo ibo vdd vdd sg13_lv_pmos w=4u l=2u
@@ -18,13 +21,14 @@ xmvco ibv ibv vdd vdd sg13_lv_pmos w=4u l=2u
 * ------------------------------------------------------------------------------
 * Estimated macro load on VREF
 * ------------------------------------------------------------------------------
-* both Cu tracking in H4, through their switches and the line
-rcu   vref cu 700
+* both Cu tracking in H4 on the sampler reference, through their switches
+* and the line
+rcu   vrefs cu 700
 ccu   cu   0  2p
 * CT sharing onto Ccen in H4, through xcsb
 rct   vref ct 2k
 cct   ct   0  1.5p
-* OTA gate, switch junctions and wiring
+* OTA gate, transfer and hold switch junctions, wiring
 cpar  vref 0  0.3p
 
 * ------------------------------------------------------------------------------

@@ -59,21 +59,22 @@ xmfr  VIN    VIN  VR   VSS  sg13_lv_nmos w=4u  l=1u
 * 2u/1u: density chosen for the flattest VREF over corners
 xmr   VR     VR   VSS  VSS  sg13_lv_nmos w=2u  l=1u
 
-* Flipped follower. xmf carries a fixed 10 uA, so VREF copies VR, and xms
-* sinks whatever the load pushes in. xme is a plain follower beside it that
-* sources the droops and charges the decoupling at power-up.
+* Flipped follower with a push-pull output. xmf carries a fixed 10 uA, so
+* VREF copies VR. xme is a plain follower beside it that idles at 100 uA and
+* sources the transfer charge, and xms sinks xme's idle current and whatever
+* the load pushes in.
 * 8u/2u: 10 uA into X
 xmpx  X      pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
 xmf   X      VIN  VREF VSS  sg13_lv_nmos w=4u  l=1u
-* 1u/1u: 30 uA at about 0.65 V Vgs, which keeps xmf saturated at ff_hot
-xms   VREF   X    VSS  VSS  sg13_lv_nmos w=1u  l=1u
-* 2 x 4u/1u: 20 uA when settled, charges VREF within 1 us of power-up
-xme   VDD    VIN  VREF VSS  sg13_lv_nmos w=4u  l=1u m=2
+* 4u/1u: 110 uA at about 0.65 V Vgs, which keeps xmf saturated at ff_hot
+xms   VREF   X    VSS  VSS  sg13_lv_nmos w=4u  l=1u
+* 10 x 4u/1u: 100 uA idle, the density of xmf
+xme   VDD    VIN  VREF VSS  sg13_lv_nmos w=4u  l=1u m=10
 
-* The sampler tracking a full line swing moves 0.6 pC through VREF in about
-* 20 ns, faster than any follower on this current can answer, so the
-* decoupling alone holds VREF to 2 mV.
+* The transfer returns (Cu/2)(VL - VE), up to 0.3 pC, through VREF within a
+* few ns, so the decoupling holds VREF while the follower recovers it.
 * 440 x 10u/10u: about 470 pF
 xcd   VSS    VREF VSS  VSS  sg13_lv_nmos w=10u l=10u m=440
 
 .ends bias
+

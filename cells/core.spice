@@ -2,7 +2,7 @@
 * core.spice  integrator core: samplers, OTA, loop capacitors, switches
 * ------------------------------------------------------------------------------
 
-.subckt core VDD VSS RXIN VREF OUT FB IB_OTA TEST VFORCE SAE SAL BTE BTEB BTL BTLB
+.subckt core VDD VSS RXIN VREF VREFS OUT FB IB_OTA TEST VFORCE SAE SAL BTE BTEB BTL BTLB
 + XBB XBBB XEF XLF XER XLR CTI CTIB CTS CTSB
 
 * ------------------------------------------------------------------------------
@@ -16,7 +16,7 @@ xcue3  TE    BE    cap_cmim w=12.86u l=12.86u
 xcue4  TE    BE    cap_cmim w=12.86u l=12.86u
 
 * top-plate sampling switch
-xsae   TE     SAE    VREF   VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: VREF is low, NMOS alone
+xsae   TE     SAE    VREFS  VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: VREFS is low, NMOS alone
 
 * bottom-plate switch
 * Both halves are near threshold at mid-rail at ss_cold, where the pair is
@@ -46,7 +46,7 @@ xcul3  TL    BL    cap_cmim w=12.86u l=12.86u
 xcul4  TL    BL    cap_cmim w=12.86u l=12.86u
 
 * top-plate sampling switch
-xsal   TL     SAL    VREF   VSS  sg13_lv_nmos w=4u   l=0.13u        $ mirror of xsae
+xsal   TL     SAL    VREFS  VSS  sg13_lv_nmos w=4u   l=0.13u        $ mirror of xsae
 
 * bottom-plate switch
 xbtln  BL     BTL    RXIN   VSS  sg13_lv_nmos w=16u  l=0.13u        $ mirror of xbten

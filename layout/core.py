@@ -143,7 +143,7 @@ ROWS = [
         mos("xcspd",  "pmos", 3,    0.13, 1, "VCEN", "CTS",  "VCEN", "VCEN"),
     ]),
     dict(name="sampler_n", flip=False, items=[
-        mos("xsae",   "nmos", 4,    0.13, 1, "TE",   "SAE",  "VREF", "VSS"),
+        mos("xsae",   "nmos", 4,    0.13, 1, "TE",   "SAE",  "VREFS", "VSS"),
         mos("xbten",  "nmos", 16,   0.13, 4, "BE",   "BTE",  "RXIN", "VSS"),
         mos("xbtend", "nmos", 8,    0.13, 2, "BE",   "BTED", "BE",   "VSS"),
         mos("xxbend", "nmos", 16,   0.13, 4, "BE",   "XBBBD", "BE",   "VSS"),
@@ -151,7 +151,7 @@ ROWS = [
         mos("xxblnd", "nmos", 16,   0.13, 4, "BL",   "XBBBD", "BL",   "VSS"),
         mos("xbtlnd", "nmos", 8,    0.13, 2, "BL",   "BTLD", "BL",   "VSS"),
         mos("xbtln",  "nmos", 16,   0.13, 4, "BL",   "BTL",  "RXIN", "VSS"),
-        mos("xsal",   "nmos", 4,    0.13, 1, "TL",   "SAL",  "VREF", "VSS"),
+        mos("xsal",   "nmos", 4,    0.13, 1, "TL",   "SAL",  "VREFS", "VSS"),
         mos("xser",   "nmos", 6,    0.13, 2, "TE",   "XERD", "VREF", "VSS"),
         mos("xslr",   "nmos", 6,    0.13, 2, "TL",   "XLRD", "VREF", "VSS"),
         mos("xctin",  "nmos", 8,    0.13, 2, "CTA",  "CTID", "FB",   "VSS"),
@@ -222,7 +222,7 @@ GAP_LINES = [
 ] + [["VSS", "VCEN"]] * CCEN_SPLIT
 
 
-PORTS = ("VDD VSS RXIN VREF OUT FB IB_OTA TEST VFORCE SAE SAL BTE BTEB BTL BTLB XBB XBBB XEF XLF XER XLR "
+PORTS = ("VDD VSS RXIN VREF VREFS OUT FB IB_OTA TEST VFORCE SAE SAL BTE BTEB BTL BTLB XBB XBBB XEF XLF XER XLR "
          "CTI CTIB CTS CTSB").split()
 
 # ------------------------------------------------------------------------------
