@@ -213,14 +213,12 @@ PATTERN = ["DDDDDD",
            "DDDDDD"]
 PLATES = {"E": ("TE", "BE"), "L": ("TL", "BL"), "C": ("SUM", "FB"), "T": ("CTB", "CTA"), "D": ("VSS", "VSS")}
 COLUMN_SIDE = [+1, -1, +1, -1, +1, -1] + [-1] * CCEN_SPLIT
-# The early and late plate lines are mirror images in every gap, each pair
-# between grounded lines, so each coupling of one channel has its twin.
 GAP_LINES = [
-    ["VSS", "CTB", "CTA", "VSS", "TE", "BE", "VSS", "BL", "TL", "VSS"],
+    ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
     [],
-    ["VSS", "", "SUM", "", "VSS", "FB", "VSS", "TE", "BE", "VSS", "BL", "TL", "VSS", "CTB", "CTA"],
+    ["VSS", "", "SUM", "", "VSS", "FB", "TE", "BE", "TL", "BL", "CTB", "CTA"],
     [],
-    ["VSS", "TE", "BE", "VSS", "BL", "TL", "VSS", "CTA", "CTB", "VSS"],
+    ["VSS", "CTB", "CTA", "TL", "BL", "TE", "BE"],
 ] + [["VSS", "VCEN"]] * CCEN_SPLIT
 
 
@@ -329,27 +327,14 @@ def draw_row(row):
     return cell, gates, drains + taps, -0.62 if groups else -0.55, top_y, x
 
 
-PLATE_ORDER = ["TE", "BE", "BL", "TL"]
-QUIET = ["VDD", "VREF", "VREFS", "VSS"]
-
-
 def order_tracks(nets):
     """Tracks of a channel; SUM sits between two grounded shields, one track apart."""
     nets = sorted(nets)
-    plates = [net for net in PLATE_ORDER if net in nets]
-    if "SUM" in nets:
-        rest = [net for net in nets if net != "SUM" and net not in ("TE", "TL")]
-        if "TE" in nets and "TL" in nets:
-            return rest + ["TE", "SHIELD", "", "SUM", "", "SHIELD", "TL"]
-        middle = len(rest) // 2
-        return rest[:middle] + ["SHIELD", "", "SUM", "", "SHIELD"] + rest[middle:]
-    if not plates:
+    if "SUM" not in nets:
         return nets
-
-    # plate tracks in mirror order between quiet tracks
-    quiet = [net for net in nets if net in QUIET]
-    others = [net for net in nets if net not in plates and net not in quiet]
-    return others + quiet[:1] + plates + quiet[1:]
+    rest = [net for net in nets if net != "SUM"]
+    middle = len(rest) // 2
+    return rest[:middle] + ["SHIELD", "", "SUM", "", "SHIELD"] + rest[middle:]
 
 # ------------------------------------------------------------------------------
 # Capacitor columns
@@ -513,9 +498,6 @@ for net in every_net:
 
 for line in lines:
     line["ys"] = line["ys"] + [y for k in line["channels"] for net, y in channels[k]["tracks"] if net == line["net"]]
-lines_first = {}
-for line in lines:
-    lines_first.setdefault(line["net"], line)
 
 # the grounded lines beside SUM run as far as it does
 summing = next(line for line in lines if line["net"] == "SUM")
@@ -523,19 +505,6 @@ for line in lines:
     if line["net"] == "VSS" and abs(line["x"] - summing["x"]) < 2 * LINE + 0.01:
         line["ys"] += [min(summing["ys"]) - 2 * TRACK, max(summing["ys"]) + 2 * TRACK]
         line["shield"] = True
-
-# grounded lines between plate pairs run as far as their neighbours
-for gap in gap_lines:
-    xs = [x for _, x in gap]
-    for net, x in gap:
-        if net != "VSS":
-            continue
-        line = next(line for line in lines if line["x"] == x)
-        if line.get("shield") or line is lines_first["VSS"]:
-            continue
-        beside = [other for other in lines if other is not line and other["x"] in xs
-                  and abs(other["x"] - x) < LINE + 0.01]
-        line["ys"] += [y for other in beside for y in (min(other["ys"]), max(other["ys"]))]
 
 for line in lines:
     rect(top, METAL4, line["x"] - WIRE / 2, min(line["ys"]) - 0.15, line["x"] + WIRE / 2,
