@@ -238,8 +238,11 @@ xcen4  VCEN  VSS   cap_cmim w=44.67u l=53.05u
 * Test preset
 * ------------------------------------------------------------------------------
 
-* On release the summing node and VCEN are let go first (T2, T3), the output
-* stage is enabled next (ENB, EN), and OUT is let go last (T7, T8), so C1
+* Entry forces OUT and stops the output stage at once, and joins SUM and VCEN
+* only after the chain (TEST and T8), so the open-loop amplifier never drives
+* Ccen. Release frees SUM and VCEN at once, together with the sequencer's
+* transfers, so a mark latched at release reaches C1. The output stage is
+* enabled four long delays later (T4) and OUT let go after eight (T8), so C1
 * keeps the forced charge and the amplifier is running before the loop
 * closes. VCEN must be cut before the output stage wakes up: the amplifier
 * then drives its full current into the force path and moves OUT by about
@@ -250,29 +253,53 @@ xi2n   T2     T1     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: rele
 xi2p   T2     T1     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
 xi3n   T3     T2     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
 xi3p   T3     T2     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
-xi4n   ENB    T3     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
-xi4p   ENB    T3     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
-xi5n   EN     ENB    VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
-xi5p   EN     ENB    VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
-xi6n   T6     EN     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
-xi6p   T6     EN     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi4n   T4     T3     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi4p   T4     T3     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi5n   T5     T4     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi5p   T5     T4     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
+xi6n   T6     T5     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
+xi6p   T6     T5     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
 xi7n   T7     T6     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
 xi7p   T7     T6     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
 xi8n   T8     T7     VSS    VSS  sg13_lv_nmos w=0.5u l=2u           $ long: release delay
 xi8p   T8     T7     VDD    VDD  sg13_lv_pmos w=1u   l=2u           $ long: release delay
 
+* JOIN = TEST and T8
+xjan   JOINB  TEST   JN     VSS  sg13_lv_nmos w=1u   l=0.13u        $ 2x: series stack
+xjbn   JN     T8     VSS    VSS  sg13_lv_nmos w=1u   l=0.13u        $ 2x: series stack
+xjap   JOINB  TEST   VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 1u: xfcp gate, edge is not timed
+xjbp   JOINB  T8     VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 1u: xfcp gate, edge is not timed
+xjin   JOIN   JOINB  VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: two small gates
+xjip   JOIN   JOINB  VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ min: two small gates
+
+* EN = not (TEST or T4)
+xean   EN     TEST   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: edge is not timed
+xebn   EN     T4     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: edge is not timed
+xeap   EP     TEST   VDD    VDD  sg13_lv_pmos w=2u   l=0.13u        $ 2x: series stack
+xebp   EN     T4     EP     VDD  sg13_lv_pmos w=2u   l=0.13u        $ 2x: series stack
+xein   ENB    EN     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 0.5u: xmenb gate
+xeip   ENB    EN     VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 1u: xmenb gate
+
+* FORCEB = not (TEST or T8)
+xfan   FORCEB TEST   VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: edge is not timed
+xfbn   FORCEB T8     VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: edge is not timed
+xfap   FP     TEST   VDD    VDD  sg13_lv_pmos w=2u   l=0.13u        $ 2x: series stack
+xfbp   FORCEB T8     FP     VDD  sg13_lv_pmos w=2u   l=0.13u        $ 2x: series stack
+xfin   FORCE  FORCEB VSS    VSS  sg13_lv_nmos w=0.5u l=0.13u        $ 0.5u: xfon gate
+xfip   FORCE  FORCEB VDD    VDD  sg13_lv_pmos w=1u   l=0.13u        $ 1u: xfon gate
+
 * summing node to VREF
-xhold  SUM    T2     VREF   VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: static hold, light SUM
+xhold  SUM    JOIN   VREF   VSS  sg13_lv_nmos w=0.5u l=0.13u        $ min: static hold, light SUM
 
 * OUT to VFORCE
-xfon   OUT    T8     VFORCE VSS  sg13_lv_nmos w=8u   l=0.13u        $ 8u: 2 kohm at ss_cold
-xfop   OUT    T7     VFORCE VDD  sg13_lv_pmos w=16u  l=0.13u        $ 16u: 2 kohm at ss_cold
+xfon   OUT    FORCE  VFORCE VSS  sg13_lv_nmos w=8u   l=0.13u        $ 8u: 2 kohm at ss_cold
+xfop   OUT    FORCEB VFORCE VDD  sg13_lv_pmos w=16u  l=0.13u        $ 16u: 2 kohm at ss_cold
 
 * VCEN to OUT
 * VCEN is forced from OUT and not from VFORCE, so outside test mode this
 * switch sees only the millivolts between OUT and VCEN, with the NMOS gate
 * well below its source and the PMOS well on VCEN.
-xfcn   VCEN   T2     OUT    VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: 2.2 kohm at ss_cold
-xfcp   VCEN   T3     OUT    VCEN sg13_lv_pmos w=8u   l=0.13u        $ 8u: 2.2 kohm at ss_cold
+xfcn   VCEN   JOIN   OUT    VSS  sg13_lv_nmos w=4u   l=0.13u        $ 4u: 2.2 kohm at ss_cold
+xfcp   VCEN   JOINB  OUT    VCEN sg13_lv_pmos w=8u   l=0.13u        $ 8u: 2.2 kohm at ss_cold
 
 .ends core

@@ -105,10 +105,10 @@ def mirror_units():
 
 
 inverters_n = [mos("xi%dn" % k, "nmos", 0.5, 2, 1, out, inp, "VSS", "VSS") for k, (inp, out) in enumerate(
-    [("TEST", "T1"), ("T1", "T2"), ("T2", "T3"), ("T3", "ENB"), ("ENB", "EN"), ("EN", "T6"), ("T6", "T7"),
+    [("TEST", "T1"), ("T1", "T2"), ("T2", "T3"), ("T3", "T4"), ("T4", "T5"), ("T5", "T6"), ("T6", "T7"),
      ("T7", "T8")], 1)]
 inverters_p = [mos("xi%dp" % k, "pmos", 1, 2, 1, out, inp, "VDD", "VDD") for k, (inp, out) in enumerate(
-    [("TEST", "T1"), ("T1", "T2"), ("T2", "T3"), ("T3", "ENB"), ("ENB", "EN"), ("EN", "T6"), ("T6", "T7"),
+    [("TEST", "T1"), ("T1", "T2"), ("T2", "T3"), ("T3", "T4"), ("T4", "T5"), ("T5", "T6"), ("T6", "T7"),
      ("T7", "T8")], 1)]
 
 # local delays: (input, output, n width, p width, length)
@@ -131,14 +131,32 @@ ROWS = [
     dict(name="test_n", flip=False, items=inverters_n + delays_n + [
         mos("xefbn",  "nmos", 0.5,  0.13, 1, "XEFB", "XEF",  "VSS",  "VSS"),
         mos("xlfbn",  "nmos", 0.5,  0.13, 1, "XLFB", "XLF",  "VSS",  "VSS"),
-        mos("xfon",   "nmos", 8,    0.13, 2, "OUT",  "T8",   "VFORCE", "VSS"),
-        mos("xfcn",   "nmos", 4,    0.13, 1, "VCEN", "T2",   "OUT",  "VSS"),
+        mos("xjan",   "nmos", 1,    0.13, 1, "JOINB", "TEST", "JN",   "VSS"),
+        mos("xjbn",   "nmos", 1,    0.13, 1, "JN",   "T8",   "VSS",  "VSS"),
+        mos("xjin",   "nmos", 0.5,  0.13, 1, "JOIN", "JOINB", "VSS", "VSS"),
+        mos("xean",   "nmos", 0.5,  0.13, 1, "EN",   "TEST", "VSS",  "VSS"),
+        mos("xebn",   "nmos", 0.5,  0.13, 1, "EN",   "T4",   "VSS",  "VSS"),
+        mos("xein",   "nmos", 0.5,  0.13, 1, "ENB",  "EN",   "VSS",  "VSS"),
+        mos("xfan",   "nmos", 0.5,  0.13, 1, "FORCEB", "TEST", "VSS", "VSS"),
+        mos("xfbn",   "nmos", 0.5,  0.13, 1, "FORCEB", "T8", "VSS",  "VSS"),
+        mos("xfin",   "nmos", 0.5,  0.13, 1, "FORCE", "FORCEB", "VSS", "VSS"),
+        mos("xfon",   "nmos", 8,    0.13, 2, "OUT",  "FORCE", "VFORCE", "VSS"),
+        mos("xfcn",   "nmos", 4,    0.13, 1, "VCEN", "JOIN", "OUT",  "VSS"),
     ]),
     dict(name="test_p", flip=False, items=inverters_p + delays_p + [
         mos("xefbp",  "pmos", 1,    0.13, 1, "XEFB", "XEF",  "VDD",  "VDD"),
         mos("xlfbp",  "pmos", 1,    0.13, 1, "XLFB", "XLF",  "VDD",  "VDD"),
-        mos("xfop",   "pmos", 16,   0.13, 4, "OUT",  "T7",   "VFORCE", "VDD"),
-        mos("xfcp",   "pmos", 8,    0.13, 2, "VCEN", "T3",   "OUT",  "VCEN"),
+        mos("xjap",   "pmos", 1,    0.13, 1, "JOINB", "TEST", "VDD", "VDD"),
+        mos("xjbp",   "pmos", 1,    0.13, 1, "JOINB", "T8",  "VDD",  "VDD"),
+        mos("xjip",   "pmos", 1,    0.13, 1, "JOIN", "JOINB", "VDD", "VDD"),
+        mos("xeap",   "pmos", 2,    0.13, 1, "EP",   "TEST", "VDD",  "VDD"),
+        mos("xebp",   "pmos", 2,    0.13, 1, "EN",   "T4",   "EP",   "VDD"),
+        mos("xeip",   "pmos", 1,    0.13, 1, "ENB",  "EN",   "VDD",  "VDD"),
+        mos("xfap",   "pmos", 2,    0.13, 1, "FP",   "TEST", "VDD",  "VDD"),
+        mos("xfbp",   "pmos", 2,    0.13, 1, "FORCEB", "T8", "FP",   "VDD"),
+        mos("xfip",   "pmos", 1,    0.13, 1, "FORCE", "FORCEB", "VDD", "VDD"),
+        mos("xfop",   "pmos", 16,   0.13, 4, "OUT",  "FORCEB", "VFORCE", "VDD"),
+        mos("xfcp",   "pmos", 8,    0.13, 2, "VCEN", "JOINB", "OUT", "VCEN"),
         mos("xcsp",   "pmos", 6,    0.13, 2, "CTA",  "CTSB", "VCEN", "VCEN"),
         mos("xcspd",  "pmos", 3,    0.13, 1, "VCEN", "CTS",  "VCEN", "VCEN"),
     ]),
@@ -192,7 +210,7 @@ ROWS = [
         mos("xsefd",  "nmos", 3,    0.13, 1, "SUM",  "XEFB", "SUM",  "VSS"),
         mos("xctb",   "nmos", 4,    0.13, 2, "SUM",  "CTI",  "CTB",  "VSS"),
         mos("xctbd",  "nmos", 0.7,  0.13, 1, "SUM",  "CTIN", "SUM",  "VSS"),
-        mos("xhold",  "nmos", 0.5,  0.13, 1, "SUM",  "T2",   "VREF", "VSS"),
+        mos("xhold",  "nmos", 0.5,  0.13, 1, "SUM",  "JOIN", "VREF", "VSS"),
         mos("xslfd",  "nmos", 3,    0.13, 1, "SUM",  "XLFB", "SUM",  "VSS"),
         mos("xslf",   "nmos", 6,    0.13, 2, "SUM",  "XLF",  "TL",   "VSS"),
     ]),
