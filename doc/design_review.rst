@@ -319,7 +319,11 @@ amended them (E10 to E14). The table gives each case in the same form as section
        with wcs passives. The project's own window of 0.13 to 0.19 ran below the floor, and the
        VCO gain rows accepted 10.0 MHz/V (K/Kc 0.131).
      - serious
-     - VCO_FIX
+     - The fixed part of the VCO current now comes from an rppd of the V-to-I resistor's kind in
+       place of a mirror of the bias current, and the V-to-I resistor is 68 kohm. The VCO alone
+       reads K/Kc 0.177 to 0.197 at the corners and 0.163 to 0.209 at the six crossings, the two
+       combined extremes included; the vco_gain rows now run from the Kvco of K/Kc 0.15 (11.43
+       MHz/V) to that of 0.21. The VDD term and the resistor's spread are not removed.
      - K/Kc from the forced points at every corner (lock and phase benches) and at the
        crossings (vco_gain, ``make crossings``); loop_gain waits for the model bench.
    * - E2
@@ -327,14 +331,21 @@ amended them (E10 to E14). The table gives each case in the same form as section
        mark at one level and read its final value inside a window that ended before the switches
        opened, so no reading could exceed 22.5 ns.
      - serious
-     - SETTLE_FIX
+     - core_settle is gone. The drawn core's configuration runs the sequencer-driven ota_settle deck
+       on the extraction, both signs, eight levels, the transfer held 225 ns and the 5% step check
+       read after the switches open, with OUT alone printed beside OUT - VREF. On the extraction
+       the bench now stops on that check (5.7 to 6.2%), and the row stays open.
      - ota_settle on the extraction in the drawn core's configuration at every corner.
    * - E3
      - The settling tail was VREF. The sampler's top plates, the transfer return and the OTA's
        + input shared one reference that sourced only 20 uA, so OUT followed every VREF
        excursion, and an ideal VREF settled the worst ss_cold case in 16 ns.
      - serious
-     - REF_FIX
+     - VREF is split. The quiet VREF (OTA + input, transfer return, CT and hold switches) has a
+       push-pull follower idling at 100 uA; the samplers' top plates sit on VREFS, fed from VREF
+       through about 300 ohm into 470 pF of their own. Extracted settling fell from 29.5 to 35.4 ns
+       to 23.2 to 27.4 ns, OUT alone from about 150 ns to about 50 ns. The OTA was not scaled and Cc
+       stays at 0.38 pF, since a 4/3 scaling left 51 deg of extracted margin.
      - ota_settling and ota_stability on the extraction; vref_loop for each buffer; startup.
    * - E4
      - The binding static-phase row was judged on the core's schematic. The extraction adds
@@ -343,7 +354,12 @@ amended them (E10 to E14). The table gives each case in the same form as section
        over the whole array. The extracted transfer step (+1.45 to +4.67 mV with equal samples)
        could take the ss_cold static phase past 0.04 UI.
      - serious
-     - MIRROR_FIX
+     - Open. A mirrored, shielded drawing of the plate lines matched the couplings (TE to BL 1.0 fF
+       against TL to BE 0.6 fF) but added about 35 fF from each top plate to VSS, which raised the
+       common equal-sample step to +4.4 to +6.5 mV at ss_cold, so it was backed out. The static
+       phase rows are now judged with the extracted core (E7): 0.0083 UI at tt with the earlier
+       VCO and 0.0159 UI at ss_cold with the re-centred one, both before the reference split
+       (phase, ``signoff sim``).
      - phase_static and phase_static_mismatch with the extracted core; the transfer rows on the
        extraction.
    * - E5
@@ -360,7 +376,10 @@ amended them (E10 to E14). The table gives each case in the same form as section
        and slip. Transistors confirmed one stretch at ss_cold (181 symbols, 13 slips, 4 decision
        errors after symbol 150) and one at ff_hot (152).
      - serious
-     - SCAN_FIX
+     - ``make model`` scans exactly one period (every 50th start, 20 phases, both delays, K/Kc 0.15
+       to 0.23) and the lock bench runs the worst stretch at its corner's K/Kc. The plain loop
+       reads 159 to 181 somewhere at every K/Kc; five in six of those cases lie before the
+       scrambler's all-ones state and do not slip. The lock rows stand in the pending list.
      - ``make model`` over the whole period; ``make model-check``; lock bench on the worst
        stretch at every corner.
    * - E7
@@ -378,13 +397,17 @@ amended them (E10 to E14). The table gives each case in the same form as section
        hot, low-supply crossing and near 0.87 V at ff with wcs, and the forced points did not
        bracket the control at ss_cold and ff_hot.
      - moderate
-     - CENTRE_FIX
+     - The re-centred VCO puts the 20 MHz control between 0.43 and 0.78 V at every corner and
+       crossing, and the forced points move to 0.32, 0.60 and 0.90 V, which bracket it by at least
+       0.1 V.
      - Forced points at every corner; OTA and V-to-I benches over 0.25 to 0.95 V.
    * - E9
      - On test-mode entry VCEN was joined to OUT before OUT was forced, and on release SUM stayed
        clamped two long-inverter delays after the late bottom-plate switch was freed.
      - minor
-     - TEST_FIX
+     - The force and the output disable follow TEST at once; SUM and VCEN are joined only after
+       eight long delays on entry and freed first on release, with the sequencer's transfers.
+       testmode at tt reads 0.52% (schematic).
      - testmode and lock benches.
    * - E10
      - Cutting the VDD term alone did not bring K/Kc inside a window: ff with wcs and ss with
@@ -404,13 +427,17 @@ amended them (E10 to E14). The table gives each case in the same form as section
        a bound on the first three updates alone removed every reading over 150 on 600 held-out
        starts at K/Kc 0.155.
      - serious
-     - AID_FIX
+     - A bound on the first three updates read worse over the whole period (worst 162 to 181), and
+       so did a small early section of Ccen. Skipping a mark whose wave difference passes 200 mV
+       on the first five marks halves the slip cases (worst 155 to 160 outside the all-ones
+       region) but is not built, and no aid reaches the all-ones region.
      - Whole-period scan; lock bench on the transistor-confirmed worst stretch.
    * - E13
      - Two references that differ by D at DC put a charge of one sign on both marks, about
        0.0005 UI per mV.
      - serious
-     - REF2_FIX
+     - VREFS is derived from VREF through a resistor, so the two differ only by leakage: 0.03 mV
+       at tt and -0.14 mV at ff_hot. Both are in the start-up check (1.07 to 1.21 us).
      - startup, transfer and phase rows.
    * - E14
      - Merging parallel fingers into m = k keeps the threshold and mobility mismatch of the
