@@ -30,7 +30,7 @@ merged into one instance with m = k (`make extracted`).
  sequencer: frame divider, sign and skip gating, switch drivers <-- P1, P2 -- vco: regulated V-to-I,
             |                                                        5-stage starved ring,
             +--> CLKREC                                              non-overlap phases
- bias: beta multiplier with start-up, VREF --> all blocks      TEST, VFORCE --> preset path
+ bias: beta multiplier with start-up, VREF, VREFS --> all blocks TEST, VFORCE --> preset path
 ```
 
 The drawn core is 175.5 um by 288.7 um (`make layout`, KLayout DRC clean and LVS matched in
@@ -55,59 +55,42 @@ The pins are listed in the table below.
 ## 2 Results
 
 The loop values are C1 0.25 pF, CT 1.5 pF, Cu 1.0 pF, Ccen 14.25 pF, Cc 0.38 pF and Kvco
-12.2 MHz/V, chosen from the model's scan of the whole stream (alotrack design notes, section 1).
-The figures below come from five kinds of run. The "earlier clean-clone run" is `.ci/run` on a
-fresh clone of commit 588fcfe on 8 cores, in which the whole-macro benches simulate the core's
-schematic; its circuits had Cc of 0.25 pF, and its whole-macro decks did not yet set the start
-state of the ring and the frame counter, so its lock releases were not checked against the
-release phase set. "This revision" marks `signoff sim` runs of single benches at this revision
-on the schematic, and the clean-clone `.ci/run` of commit b919d91, whose circuits are this
-revision's (it failed only because the planted OTA fault's patch no longer applied after the Cc
-change; the patch is mended). In that run every row of the models configuration was met except
-the OTA settling row and loop_gain, which stand in `signoff/pending`; its figures were not kept
-apart from the lock readings. "Analog sign-off" is the drawn core's configuration, which
-simulates its extraction; "model" is `make model`.
+about 14 MHz/V at tt (alotrack design notes, section 1). The reference is split: a quiet VREF
+with a push-pull follower serves the OTA, the transfer return and the CT and hold switches, and
+the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 470 pF of their
+own. Every bench simulates the drawn core's extraction with its fingers merged.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+The figures below name their run. "This revision" marks `signoff sim` runs of single benches
+during the revision, each on the circuits named; "earlier clean-clone run" is `.ci/run` on a
+fresh clone of commit 588fcfe (schematic core, earlier VCO and reference), kept only where no run
+of this revision exists; "model" is `make model`. No clean-clone run of this revision had
+finished when this table was written.
+
+| Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Decision errors after symbol 150 | 0 | 0 | 0 | 0 | met | earlier clean-clone run, schematic |
-| Lock, VCTRL within 5% (symbols) | at most 150 | 106 | | | met | this revision, `signoff sim`, schematic |
-| Lock, sampling phase within 0.05 UI (symbols) | at most 150 | 52 | | | met | this revision, `signoff sim`, schematic |
-| Power (mW) | at most 2 | 0.457 | | | met | this revision, `signoff sim`, schematic |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0160 | 0.0329 | 0.0236 | met | tt: this revision, `signoff sim`; ss_cold, ff_hot: earlier clean-clone run; schematic |
-| Static phase error, eight mismatch samples at tt (UI) | at most 0.04 | 0.0142 to 0.0229 | | | met | earlier clean-clone run, schematic |
-| Phase window: decision errors, frame faults | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met | earlier clean-clone run, schematic |
-| Phase window: frame rate against 10 MBd (%), corners and samples | at most 0.1 | 0.031, up to 0.054 | 0.028 | 0.026 | met | earlier clean-clone run, schematic |
-| Phase window: spread (UI rms), corners and samples | at most 0.1 | 0.012, up to 0.015 | 0.017 | 0.014 | met | earlier clean-clone run, schematic |
-| K/Kc from the forced points | 0.13 to 0.19 (scan window) | 0.158 | 0.178 | 0.142 | inside | earlier clean-clone run, schematic |
-| OTA settling to 0.2%, worse mark sign (ns) | at most 20 | 27.6 | 35.4 | no value | missed | this revision, `signoff sim`, schematic |
-| OTA loop phase margin, worst level (deg) | at least 60 | 66.2 | 69.7 | 61.1 | met | earlier clean-clone run, schematic, Cc 0.25 pF |
-| Transfer step with VE = VL, worst of four (mV) | +/- 1.7 | -0.57 to +0.86 | -1.20 to +0.55 | +0.02 to +0.82 | met | tt: earlier clean-clone run; ss_cold, ff_hot: this revision, `signoff sim`; schematic |
-| Transfer step, eight mismatch samples (mV) | +/- 1.7 | -1.10 to +1.41 | | | met | earlier clean-clone run, schematic |
-| V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | earlier clean-clone run, schematic |
-| VREF loop phase margin (deg) | at least 60 | 95.2 | 94.8 | 99.0 | met | earlier clean-clone run, schematic |
-| Bias start-up, worst ramp (us) | at most 2 | 1.49 | 1.54 | 1.54 | met | earlier clean-clone run, schematic |
-| Bias current (uA) | 5 to 20 | 9.87 | 7.23 | 14.9 | met | earlier clean-clone run, schematic |
-| Test-mode count against free-running frequency (%) | at most 1 | 0.52 | 0.32 | 0.44 | met | earlier clean-clone run, schematic |
-| VCEN leak with no marks (nA) | at most 0.5 | 0.0023 | 0.0007 | 0.0067, 0.0176 at 1.14 V | met | earlier clean-clone run, schematic |
-| RXIN load of the running macro (pF) | 2.0 to 2.8 | 2.41 | 2.56 | 2.25 | met | earlier clean-clone run, schematic |
-| Slicer offset, share of the threshold distance (%) | at most 10 | 1.8, samples up to 6.2 | 1.9 | 2.1 | met | earlier clean-clone run, schematic |
-| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 10.0 to 14.7 | 18.9 to 20.7, 12.2 to 12.9 | | | met | earlier clean-clone run, schematic |
-| Counter bench, reset test, routed flow | 0, 0, 0 | 0, 0, 0 | | | met | earlier clean-clone run |
-| Counter slack, slow and fast corners (ns) | at least 0 | 0.52, 0.10 | | | met | earlier clean-clone run |
-| Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision, clean-clone run |
-| OTA settling of the drawn core (ns) | at most 20 | 18.0 | 21.3 | 15.1 | missed | analog sign-off, extracted, this revision |
-| OTA loop phase margin of the drawn core, worst level (deg) | at least 60 | 71.3 | 64.2 | 67.2 | met | analog sign-off bench, extracted, this revision (`signoff sim`) |
-| Transfer step of the drawn core, ends of the control range (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off, extracted, this revision |
-| Lock in the clean-clone run of b919d91, worse of VCTRL and phase (symbols) | at most 150 | 106 | 121 | 103 | met | this revision, clean-clone run, schematic |
-| Summing-node wiring (fF) | no row; 10 in the plan's static-phase budget | 33.7, of it 13.9 to the VSS shield | | | figure | extraction of the drawn core, this revision |
-| Worst scanned lock reading, K/Kc 0.13 to 0.19 (symbols) | at most 120 | 110 to 120 | | | met | model |
+| K/Kc, VCO alone from forced points (crossings 0.163 to 0.209) | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.197 | 0.177 | 0.183 | no model figure yet | this revision, vco_gain, schematic VCO |
+| K/Kc, whole macro from forced points | as above | | 0.177 | | no model figure yet | this revision, phase bench, extracted core, before the reference split |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0083 (earlier VCO) | 0.0159 | | met | this revision, phase bench, extracted core, before the reference split |
+| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.028, 0.012 | 0, 0, 0.019, 0.014 | | met | as above |
+| Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181 | model; lock bench in the clean-clone run |
+| OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
+| OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.5 | missed | this revision, ota_settle, schematic |
+| OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
+| OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
+| Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | | met on the schematic | this revision, transfer, schematic |
+| V-to-I loop phase margin (deg), crossings 66.6 to 73.0 | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
+| VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
+| Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
+| Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
+| Test-mode count against free-running frequency (%) | at most 1 | 0.52 | | | met | this revision, testmode, schematic core |
+| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 11.43 to 16.0 | 19.6 to 21.6, 13.8 to 14.4 | | | met | this revision, vco_gain, schematic VCO |
+| Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
+| Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
-At ff_hot the OTA settling bench stops on its own check that the step lies within 5% of
-(Cu/2)(VL - VE)/(C1 + CT): the step read inside the held transfer carries the charge of the
-closing switches. The same figures at four corner crossings, read with Cc of 0.25 pF, are in the design notes,
-section 5.
-Every row not met, and every part not built, stands in `signoff/pending` with its reason.
+The figures at the crossings are in the design notes, section 1.1 (VCO) and section 5 (earlier
+revision). Every row not met, and every part not built, stands in `signoff/pending` with its
+reason.
 
 ## 3 Sign-off
 
@@ -129,7 +112,7 @@ make lock
 make test
 ```
 
-`make lock` and `make signoff` draw the core first (`make layout`, into `build/layout/`).
+`make lock` and `make signoff` draw and extract the core first (`make extracted`, into `build/`).
 
 CI runs `.ci/run`, which installs the Python packages, builds the counter, runs the tests and
 `signoff run` on every configuration in `signoff/`, and prints the pending list. Other targets
@@ -137,15 +120,14 @@ are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop d
 `make crossings` (each block's shortest bench at four corner crossings, about 40 min on two
 cores) and `make signoff`.
 
-The last complete `.ci/run` on a clean clone of this revision's circuits (commit b919d91), on 8
-cores with an empty HOME, took 85 minutes (5109 s): SIGNOFF OPEN on the drawn core's
-configuration, and on the models configuration SIGNOFF FAIL only because the planted OTA fault's
-patch no longer applied after the Cc change (mended since). The run before it (commit 588fcfe)
-took 94 minutes; its longest benches were the lock bench (63 to 68 minutes a corner) and the
-phase bench (20 to 33 minutes a run, eleven runs), and its ngspice runs add up to about 830
-minutes, so on 2 cores the same work would take about seven hours and does not fit the 120
-minutes of CI (design notes, section 3). `make model-check` runs the lock bench at tt on the
-model's three worst stretches, outside CI (about an hour on 8 cores).
+A clean-clone `.ci/run` of the revision before the extracted core entered the whole-macro
+benches (commit b919d91) took 85 minutes on 8 cores. Its longest benches were the lock bench (63
+to 68 minutes a corner) and the phase bench (20 to 33 minutes a run, eleven runs), and its ngspice
+runs added up to about 830 minutes, so on 2 cores the same work would take about seven hours and
+does not fit the 120 minutes of CI. With the merged extraction a phase run took 17 to 20 minutes
+alone (this revision, tt and ss_cold), about what the schematic core took. `make extracted`
+writes the merged netlist, and `make model-check` runs the lock bench on the model's three worst
+stretches, each at its corner, outside CI (about an hour on 8 cores).
 
 | Folder | Contents |
 |---|---|
