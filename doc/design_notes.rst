@@ -387,38 +387,14 @@ seen in schematic simulations at the corner named.
      - The CT summing-side dummy cut from 2 um to 0.7 um. The transfer bench then read -0.57 to
        +0.86 mV at tt, -1.19 to +0.57 mV at ss_cold and +0.82 to +0.97 mV at ff_hot (schematic,
        ``signoff sim``), inside the 1.7 mV rows.
-   * - OTA (open)
-     - Negative marks settle in 20 to 30 ns against 10 to 21 ns for positive ones; at ss_cold and
-       0.95 V the cascode node falls to 85 mV while the driver slews and OUT undershoots 29 mV
-       (ota_settle, schematic, C1 of two units).
-     - First attempt: the cascode headroom was traced, not mended.
-   * - testmode bench
-     - On the whole macro the operating point failed at ss_cold with the counter in the deck
-       (every node NaN), and the run took about 65 s per simulated microsecond against 37,
-       because ngspice cuts the truncation tolerance to 1 when XSPICE devices are present.
-     - The supply ramps from zero over 0.1 us and counting starts at 1.2 us; ``xtrtol=7``
-       restores the tolerance of the other whole-macro runs.
-   * - ota_settle bench
-     - With C1 of one unit the bench still expected the gain of two units (0.25 in place of
-       0.286), so every case stopped on its own 5% step check.
-     - The step is checked against 0.5 pF over 1.75 pF.
-   * - OTA (open)
-     - Second attempt, C1 of one unit (ota_settle, schematic): the worst case is 23.2 ns at tt
-       and 29.6 ns at ss_cold, every one a negative mark, while positive marks settle in 8.6 to
-       14.3 ns at tt and 15.6 to 21.3 ns at ss_cold. With VREF from an ideal source the worst
-       ss_cold case (0.95 V, negative mark) settled in 16 ns: the tail is VREF recovering from
-       the sampler's charge, which the flipped follower sinks fast and sources slowly, and
-       about 0.27 of the VREF excursion shows in OUT - VREF. At ff_hot the bench stops on its
-       step check: a negative mark at 0.25 V steps 0.162 V against 0.171 V. The step read inside
-       the held transfer carries the charge of the closing switches (about -5 mV at tt and -9 mV
-       at ff_hot, one-case runs), which the opening switches return, so rising steps read low
-       and falling steps high by that amount.
-     - Third attempt, one-case runs at ss_cold: twice the VREF decoupling (880 x 10u/10u) brought
-       the 0.95 V negative mark from 29.5 ns to 17.1 ns, and eight tail units in place of six
-       brought the 0.75 V positive mark from 21.2 ns to 20.0 ns. Neither was taken: the row
-       would still miss at ss_cold on positive marks, the pair current raises the crossover of
-       the loop whose ff_hot margin is 60.3 degrees, and the decoupling would grow by 0.044 mm2.
-       The row stays open (signoff/pending).
+   * - OTA settling (open)
+     - Negative marks settled slowly (23.2 ns at tt and 29.6 ns at ss_cold, schematic, C1 of one
+       unit): the tail was VREF recovering from the sampler's charge, which the follower sank
+       fast and sourced slowly. With an ideal VREF the worst ss_cold case settled in 16 ns. The
+       step read inside the held transfer also carried the closing switches' charge (-5 mV at tt,
+       -9 mV at ff_hot), which failed the bench's 5% check at ff_hot.
+     - The reference is split (section 2, reference) and the step is checked after the switches
+       open. Twice the VREF decoupling or more tail current alone did not meet the row.
    * - core layout
      - The nulling resistor's segments overlapped and shorted X to Z, because the rsil PCell's
        SegmentSpacing is the pitch and not the gap (LVS).
@@ -457,15 +433,9 @@ seen in schematic simulations at the corner named.
        smaller gives less phase lead.
      - Cc of 0.38 pF (16 um square, one-case levels: 0.33 pF left 59.96 deg at ss_cold, 0.25 V):
        71.3, 64.2 and 67.2 deg extracted (``signoff sim``), drawn with DRC and LVS passing. The
-       crossover falls by about a fifth: the drawn core's settling reads 18.0, 21.3 and 15.1 ns at
-       tt, ss_cold and ff_hot (core_settle, extracted, ``signoff run`` of the drawn core's
-       configuration), against 11.6, 22.2 and 12.4 ns with 0.25 pF; slower at tt and ff_hot, and
-       faster at ss_cold, where the margin was lowest. On the whole-core settling bench
-       (ota_settle, schematic, ``signoff sim``) the worst case went from 23.2 to 27.6 ns at tt and
-       from 29.6 to 35.4 ns at ss_cold, positive marks reading 17.8 to 19.5 ns at tt; at ff_hot
-       the bench still stops on its step check (0.162 V against 0.171 V). The settling row was
-       missed before; the margin row holds on the extraction at every corner, so the margin was
-       taken and the settling row stays open.
+       crossover falls by about a fifth: the schematic's worst settling went from 23.2 to 27.6 ns at
+       tt and from 29.6 to 35.4 ns at ss_cold (ota_settle, ``signoff sim``). The margin row holds
+       on the extraction at every corner, so the margin was taken.
    * - lock bench
      - In three lock runs at tt (make model-check) the slow release was let go 0.52 UI from the
        phase set (+0.023 UI for -0.50 set, +0.930 for +0.40), while the fast release and the
@@ -481,6 +451,51 @@ seen in schematic simulations at the corner named.
      - On the extracted core at ss_cold with Cc of 0.38 pF the operating point of the 0.45 V
        level failed in gmin and source stepping.
      - 500 iterations in place of 100 for each step (itl1, itl6); the level then converged.
+   * - drawn core settling bench
+     - The drawn core's bench drove its switches from ideal pulses and read its final value 0.5 ns
+       before they opened, so no reading could exceed 22.5 ns (18.0, 21.3 and 15.1 ns).
+     - The drawn core runs the sequencer-driven ota_settle deck on its extraction, the transfer
+       held 225 ns. It then read 29.5, 35.4 and 32.8 ns at tt, ss_cold and ff_hot (extracted).
+   * - reference
+     - OUT followed every VREF excursion, because the samplers' top plates, the transfer return
+       and the OTA's + input shared VREF, whose follower sourced 20 uA. OUT alone settled in 142
+       to 154 ns (ota_settle, extracted).
+     - A quiet VREF with a push-pull follower (100 uA idle) and a sampler reference VREFS behind
+       300 ohm and 470 pF. Settling fell to 23.2, 27.4 and 24.2 ns extracted (23.3, 29.3 and
+       25.5 ns on the schematic), OUT alone to 45 to 54 ns. VREFS is VREF at DC within 0.14 mV.
+       The row is still missed, mainly by positive marks at ss_cold with Cc of 0.38 pF. Scaling
+       both OTA stages by 4/3 cut the extracted margin to 51.0 deg at ss_cold and was not taken.
+   * - drawn core step check (open)
+     - On the extraction every settling case is about 5.7 to 6.2% off the expected step, against
+       1.2 to 1.7% on the schematic: about +4.5 mV common to both marks and about 3.7% of gain.
+       The held early island follows the line ramp through about 17 fF from BE to RXIN (0.115 V
+       for a 0.6 V ramp, a diagnostic run at ff_hot).
+     - Not mended. The bench fails its own 5% check on the extraction, so the settling row has no
+       judged figure there.
+   * - plate lines (open)
+     - The mirrored channels of the drawn core do not match (TE to BL 18.2 fF against TL to BE
+       6.9 fF), because the plate lines run side by side over the array.
+     - Grounded lines between mirrored pairs matched the couplings (1.0 against 0.6 fF) but added
+       about 35 fF from each top plate to VSS, and the extracted equal-sample step grew to +4.4
+       to +6.5 mV at ss_cold. Backed out.
+   * - test preset
+     - On entry OUT was forced only after SUM was clamped and VCEN joined, and on release SUM
+       stayed clamped two long delays after the sequencer took over.
+     - The force and the output disable follow TEST at once, and the joins need TEST and the
+       eighth delay tap. testmode at tt reads 0.52% (schematic core).
+   * - VCO centre
+     - The fixed part of the VCO current mirrored the bias current, which scales as 1/(mu R^2),
+       so the 20 MHz control moved from 0.19 to 0.92 V over corners and crossings, and K/Kc fell
+       to 0.142 at ff_hot.
+     - A 70 kohm rppd from VDD into the summing diode and a 68 kohm V-to-I resistor (section 1.1).
+   * - merged extraction
+     - The first merge of parallel fingers, with mean junctions, left the ota_loop bench's
+       operating point at one level without a solution (bias node n1), where the unmerged
+       extraction converged; with the junctions left to the kit it failed at another level.
+     - Not mended. The merged netlist keeps the mean junctions, which keep Magic's totals. On the
+       netlist with the split reference the bench's operating point failed at ss_cold, 0.25 V, with
+       a node set on the bias core and with kit junctions alike, so the models configuration
+       keeps the core's schematic.
    * - core, extracted (open)
      - The transfer step with equal samples read +1.05 to +1.49 mV at a 0.87 V line and +2.68 to
        +3.17 mV at 0.33 V at tt, the same sign on both marks (transfer in the drawn core's

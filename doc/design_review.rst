@@ -357,9 +357,9 @@ amended them (E10 to E14). The table gives each case in the same form as section
      - Open. A mirrored, shielded drawing of the plate lines matched the couplings (TE to BL 1.0 fF
        against TL to BE 0.6 fF) but added about 35 fF from each top plate to VSS, which raised the
        common equal-sample step to +4.4 to +6.5 mV at ss_cold, so it was backed out. The static
-       phase rows are now judged with the extracted core (E7): 0.0083 UI at tt with the earlier
-       VCO and 0.0159 UI at ss_cold with the re-centred one, both before the reference split
-       (phase, ``signoff sim``).
+       phase bench with the merged extraction read 0.0083 UI at tt with the earlier VCO and
+       0.0159 UI at ss_cold with the re-centred one, both before the reference split (phase,
+       ``signoff sim``); the sign-off still judges it on the schematic (E7).
      - phase_static and phase_static_mismatch with the extracted core; the transfer rows on the
        extraction.
    * - E5
@@ -387,10 +387,12 @@ amended them (E10 to E14). The table gives each case in the same form as section
        whole-macro benches kept the schematic core and the binding static-phase row was not
        judged extracted.
      - serious
-     - The models configuration takes the drawn core's layout and simulates a netlist that
-       ``make extracted`` writes from signoff's own extraction, every set of parallel fingers
-       merged into one instance with m = k and every capacitor kept (250 fingers into 106
-       devices). The whole-macro decks use KLU and save only the vectors they read.
+     - ``make extracted`` writes a netlist from signoff's own extraction, every set of parallel
+       fingers merged into one instance with m = k and every capacitor kept (268 fingers into 124
+       devices), and the whole-macro decks use KLU and save only the vectors they read. A phase
+       run with it took about what the schematic's did. It is not yet in the models
+       configuration: the ota_loop bench's operating point found no solution on it at ss_cold.
+       Open (pending: layout_in_loop).
      - Every row of the models configuration with the extracted core; CI time.
    * - E8
      - The ends of the control range were not covered: 20 MHz lay near 0.20 V at the fast,

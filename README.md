@@ -15,8 +15,11 @@ frequency drops out of the static phase error.
 
 The blocks are hand-written SPICE subcircuits in `cells/`, one block a file. The integrator
 core (samplers, OTA, C1, CT, Ccen and their switches) is one leaf cell, `core`, drawn by a
-klayout.db script. Every bench simulates its extraction, in which each set of parallel fingers is
-merged into one instance with m = k (`make extracted`).
+klayout.db script. Its extraction is judged in the analog configuration. `make extracted` writes
+it with each set of parallel fingers merged into one instance with m = k, which costs a
+whole-macro run about what the schematic does; the models configuration still simulates the
+core's schematic, because one block bench's operating point found no solution on the merged
+extraction at ss_cold.
 
 ```
             +------------------- integrator core -------------------------+
@@ -58,7 +61,7 @@ The loop values are C1 0.25 pF, CT 1.5 pF, Cu 1.0 pF, Ccen 14.25 pF, Cc 0.38 pF 
 about 14 MHz/V at tt (alotrack design notes, section 1). The reference is split: a quiet VREF
 with a push-pull follower serves the OTA, the transfer return and the CT and hold switches, and
 the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 470 pF of their
-own. Every bench simulates the drawn core's extraction with its fingers merged.
+own.
 
 The figures below name their run. "This revision" marks `signoff sim` runs of single benches
 during the revision, each on the circuits named; "earlier clean-clone run" is `.ci/run` on a
