@@ -39,8 +39,8 @@ The chosen values are given in the table below.
      - 14.25 pF
      - slow centre of 1/10.5 per mark
    * - Kvco
-     - 14 MHz/V at tt (V-to-I resistor 68 kohm)
-     - K/Kc at least 0.155 at every corner and 0.15 at every crossing
+     - 12.2 MHz/V at tt (V-to-I resistor 81 kohm)
+     - K/Kc 0.16 at tt; 0.142 at ff_hot, under the specification's 0.15 (section 1.1)
 
 The scan covers exactly one period of the stream: every 50th start from 150 to 1,048,700 (20,972
 starts), the 20 release phases from -0.50 to +0.45 UI and both update delays, at K/Kc 0.15 to
@@ -162,14 +162,20 @@ setting costs: 0.7 ps rms (trtol 1) leaves a residue of 0.09 of the band and no 
 reading, 3.4 ps (0.4 ns limit, trtol 1) readings up to 18 symbols longer, 10.6 ps (trtol 2)
 readings up to 155, and 41.5 ps (the default) readings of 185 to 201, as the transistors showed.
 
-1.1 VCO gain and centre
------------------------
+1.1 VCO gain and centre (re-centring not taken)
+-----------------------------------------------
+
+The VCO of this revision reads K/Kc 0.158, 0.178 and 0.142 at tt, ss_cold and ff_hot from the
+lock bench's forced points (clean-clone run of 588fcfe), so ff_hot lies under the
+specification's 0.15. A re-centred VCO was designed and measured, and then backed out: with it
+the ota_loop bench's operating point found no solution at ss_cold (bias node n1, NaN on the VCO's
+nodes), while the VCO of this revision converges there. The figures below are that design's.
 
 K/Kc is proportional to the VCO gain at the 20 MHz point, which the lock and phase benches take in
 ln f from forced points at 0.32, 0.60 and 0.90 V. The fixed part of the VCO current was a mirror
 of the beta-multiplier current, which scales as 1/(mu R^2), so the 20 MHz control moved from
 0.19 V (ff, 85 C, 1.14 V) to 0.92 V (ff, wcs, 1.26 V). It now comes from an rppd of 70 kohm from
-VDD into the summing diode, the same kind of device as the V-to-I resistor (68 kohm). The table
+VDD into the summing diode, the same kind of device as a 68 kohm V-to-I resistor. The table
 gives the VCO alone at every corner and crossing (vco_gain and vco_vi_loop, schematic VCO with
 bias, ``signoff sim``). Block runs read K/Kc about 5% above the whole macro's forced points.
 

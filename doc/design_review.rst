@@ -319,11 +319,11 @@ amended them (E10 to E14). The table gives each case in the same form as section
        with wcs passives. The project's own window of 0.13 to 0.19 ran below the floor, and the
        VCO gain rows accepted 10.0 MHz/V (K/Kc 0.131).
      - serious
-     - The fixed part of the VCO current now comes from an rppd of the V-to-I resistor's kind in
-       place of a mirror of the bias current, and the V-to-I resistor is 68 kohm. The VCO alone
-       reads K/Kc 0.177 to 0.197 at the corners and 0.163 to 0.209 at the six crossings, the two
-       combined extremes included; the vco_gain rows now run from the Kvco of K/Kc 0.15 (11.43
-       MHz/V) to that of 0.21. The VDD term and the resistor's spread are not removed.
+     - Open. A re-centred VCO, whose fixed current came from an rppd of the V-to-I resistor's kind
+       and whose V-to-I resistor was 68 kohm, read K/Kc 0.177 to 0.197 at the corners and 0.163
+       to 0.209 at the six crossings on its own benches, but the ota_loop bench found no
+       operating point with it at ss_cold, so it was backed out. The VDD term and the
+       resistor's spread were not removed.
      - K/Kc from the forced points at every corner (lock and phase benches) and at the
        crossings (vco_gain, ``make crossings``); loop_gain waits for the model bench.
    * - E2
@@ -399,9 +399,8 @@ amended them (E10 to E14). The table gives each case in the same form as section
        hot, low-supply crossing and near 0.87 V at ff with wcs, and the forced points did not
        bracket the control at ss_cold and ff_hot.
      - moderate
-     - The re-centred VCO puts the 20 MHz control between 0.43 and 0.78 V at every corner and
-       crossing, and the forced points move to 0.32, 0.60 and 0.90 V, which bracket it by at least
-       0.1 V.
+     - Open with E1. The backed-out VCO put the 20 MHz control between 0.43 and 0.78 V at every
+       corner and crossing, bracketed by forced points at 0.32, 0.60 and 0.90 V.
      - Forced points at every corner; OTA and V-to-I benches over 0.25 to 0.95 V.
    * - E9
      - On test-mode entry VCEN was joined to OUT before OUT was forced, and on release SUM stayed

@@ -58,7 +58,7 @@ The pins are listed in the table below.
 ## 2 Results
 
 The loop values are C1 0.25 pF, CT 1.5 pF, Cu 1.0 pF, Ccen 14.25 pF, Cc 0.38 pF and Kvco
-about 14 MHz/V at tt (alotrack design notes, section 1). The reference is split: a quiet VREF
+12.2 MHz/V at tt (alotrack design notes, section 1). The reference is split: a quiet VREF
 with a push-pull follower serves the OTA, the transfer return and the CT and hold switches, and
 the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 470 pF of their
 own.
@@ -71,28 +71,29 @@ finished when this table was written.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| K/Kc, VCO alone from forced points (crossings 0.163 to 0.209) | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.197 | 0.177 | 0.183 | no model figure yet | this revision, vco_gain, schematic VCO |
-| K/Kc, whole macro from forced points | as above | | 0.177 | | no model figure yet | this revision, phase bench, extracted core, before the reference split |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0083 (earlier VCO) | 0.0159 | | met | this revision, phase bench, extracted core, before the reference split |
-| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.028, 0.012 | 0, 0, 0.019, 0.014 | | met | as above |
+| K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.158 | 0.178 | 0.142 | under 0.15 at ff_hot; no model figure yet | earlier clean-clone run, schematic |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0160 | 0.0329 | 0.0236 | met | earlier clean-clone run, schematic core, earlier reference |
+| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.031, 0.012 | 0, 0, 0.028, 0.017 | 0, 0, 0.026, 0.014 | met | earlier clean-clone run, schematic core |
 | Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181 | model; lock bench in the clean-clone run |
 | OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
 | OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.5 | missed | this revision, ota_settle, schematic |
 | OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
 | OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
+| OTA loop phase margin, schematic, worst level (deg) | at least 60 | | 83.3 to 78.2 over the corners | | met | this revision, ota_loop, schematic |
 | Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
 | Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | | met on the schematic | this revision, transfer, schematic |
-| V-to-I loop phase margin (deg), crossings 66.6 to 73.0 | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
+| V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | earlier clean-clone run, schematic |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
 | Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
 | Test-mode count against free-running frequency (%) | at most 1 | 0.52 | | | met | this revision, testmode, schematic core |
-| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 11.43 to 16.0 | 19.6 to 21.6, 13.8 to 14.4 | | | met | this revision, vco_gain, schematic VCO |
+| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 10.0 to 14.7 | 18.9 to 20.7, 12.2 to 12.9 | | | met | earlier clean-clone run, schematic |
 | Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
-The figures at the crossings are in the design notes, section 1.1 (VCO) and section 5 (earlier
-revision). Every row not met, and every part not built, stands in `signoff/pending` with its
+A re-centred VCO that was measured and backed out is described, with its figures at the corners
+and six crossings, in the design notes, section 1.1; the crossings of the earlier revision are in
+section 5. Every row not met, and every part not built, stands in `signoff/pending` with its
 reason.
 
 ## 3 Sign-off
@@ -128,7 +129,7 @@ benches (commit b919d91) took 85 minutes on 8 cores. Its longest benches were th
 to 68 minutes a corner) and the phase bench (20 to 33 minutes a run, eleven runs), and its ngspice
 runs added up to about 830 minutes, so on 2 cores the same work would take about seven hours and
 does not fit the 120 minutes of CI. With the merged extraction a phase run took 17 to 20 minutes
-alone (this revision, tt and ss_cold), about what the schematic core took. `make extracted`
+alone (tt and ss_cold, before the reference split), about what the schematic core took. `make extracted`
 writes the merged netlist, and `make model-check` runs the lock bench on the model's three worst
 stretches, each at its corner, outside CI (about an hour on 8 cores).
 
