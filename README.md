@@ -79,7 +79,7 @@ finished when this table was written.
 | OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.5 | missed | this revision, ota_settle, schematic |
 | OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
 | OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
-| OTA loop phase margin, schematic, worst level (deg) | at least 60 | | 83.3 to 78.2 over the corners | | met | this revision, ota_loop, schematic |
+| OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | this revision, ota_loop, schematic |
 | Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
 | Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | | met on the schematic | this revision, transfer, schematic |
 | V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | earlier clean-clone run, schematic |
