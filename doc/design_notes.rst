@@ -489,11 +489,12 @@ seen in schematic simulations at the corner named.
        stayed clamped two long delays after the sequencer took over.
      - The force and the output disable follow TEST at once, and the joins need TEST and the
        eighth delay tap. testmode at tt reads 0.52% (schematic core).
-   * - VCO centre
+   * - VCO centre (open)
      - The fixed part of the VCO current mirrored the bias current, which scales as 1/(mu R^2),
        so the 20 MHz control moved from 0.19 to 0.92 V over corners and crossings, and K/Kc fell
        to 0.142 at ff_hot.
      - A 70 kohm rppd from VDD into the summing diode and a 68 kohm V-to-I resistor (section 1.1).
+       Backed out, because the ota_loop bench then found no operating point at ss_cold.
    * - merged extraction
      - The first merge of parallel fingers, with mean junctions, left the ota_loop bench's
        operating point at one level without a solution (bias node n1), where the unmerged
@@ -661,6 +662,16 @@ once phase runs had ended. The 60 min target is not met: the lock reference alon
 50 min in that crowd, and the phase bench's eleven runs need about 276 process-minutes, so the
 floor on 8 cores is about (367 + 276) / 8 = 80 min before the block benches. The 120 min of CI
 hold on a machine of this speed with about 25 min in hand, and not on one 1.6 times slower.
+
+The merged extraction (``make extracted``: signoff's own extraction of the drawn core with every
+set of parallel fingers merged into one instance with m = k, mean junctions and every capacitor
+kept) was timed on whole-macro runs with KLU and only the read vectors saved. A phase run took
+20 min at tt and 17 min at ss_cold alone on a machine carrying four to seven other processes
+(``signoff sim``, before the reference split), against 15 to 27 min for the schematic core in
+earlier whole runs. It read 0.0083 UI at tt (earlier VCO) and 0.0159 UI at ss_cold (re-centred
+VCO), locked, with no decision error. The models configuration does not use it yet, because the
+ota_loop bench found no operating point on it at ss_cold. No clean-clone run of this revision
+was timed.
 
 4 Lock readings
 ===============
