@@ -74,7 +74,7 @@ finished when this table was written.
 | K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.158 | 0.178 | 0.142 | under 0.15 at ff_hot; no model figure yet | earlier clean-clone run, schematic |
 | Static sampling-phase error (UI) | at most 0.04 | 0.0160 | 0.0329 | 0.0236 | met | earlier clean-clone run, schematic core, earlier reference |
 | Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.031, 0.012 | 0, 0, 0.028, 0.017 | 0, 0, 0.026, 0.014 | met | earlier clean-clone run, schematic core |
-| Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181 | model; lock bench in the clean-clone run |
+| Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181; at ss_cold an earlier transistor run read 181 | model; lock bench not yet run at this revision |
 | OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
 | OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.5 | missed | this revision, ota_settle, schematic |
 | OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
