@@ -81,7 +81,7 @@ finished when this table was written.
 | OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
 | OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | this revision, ota_loop, schematic |
 | Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
-| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | | met on the schematic | this revision, transfer, schematic |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | -0.26 to +0.27 | met on the schematic | this revision, transfer, schematic |
 | V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | earlier clean-clone run, schematic |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
