@@ -88,6 +88,8 @@ finished when this table was written.
 | Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
 | Test-mode count against free-running frequency (%) | at most 1 | 0.52 | | | met | this revision, testmode, schematic core |
 | VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 10.0 to 14.7 | 18.9 to 20.7, 12.2 to 12.9 | | | met | earlier clean-clone run, schematic |
+| VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0024 to 0.0069 over the corners, 0.0176 at ff_hot and 1.14 V | | | met | this revision, vcen_leak, schematic |
+| RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.35 to 2.47 over the corners | | | met | this revision, rxin_load, schematic |
 | Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
