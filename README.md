@@ -86,7 +86,7 @@ finished when this table was written.
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
 | Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
-| Test-mode count against free-running frequency (%) | at most 1 | 0.52 | | | met | this revision, testmode, schematic core |
+| Test-mode count against free-running frequency (%) | at most 1 | 0.52 | 0.31 | 0.39 | met | this revision, testmode, schematic core |
 | VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 10.0 to 14.7 | 18.9 to 20.7, 12.2 to 12.9 | | | met | earlier clean-clone run, schematic |
 | VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0024 to 0.0069 over the corners, 0.0176 at ff_hot and 1.14 V | | | met | this revision, vcen_leak, schematic |
 | RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.35 to 2.47 over the corners | | | met | this revision, rxin_load, schematic |
