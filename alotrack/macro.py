@@ -30,7 +30,8 @@ COPY_LOAD_FARAD = 2.41e-12
 # With a 0.5 ns step limit the solver stepped across the VCO output edges and then stalled,
 # reporting the bias core's nodes, under gear and trap alike. A 0.2 ns limit resolves the
 # edges; a run that stalls all the same is repeated once with a smaller limit. KLU is taken
-# because the wiring capacitors of the extracted core thicken the matrix.
+# for the wiring capacitors of the merged extraction (make extracted), which thicken the matrix;
+# on the core's schematic it saves about 2%.
 OPTIONS = "method=trap reltol=1e-3 itl4=100 abstol=1e-10 vntol=1e-5 klu"
 STEPS = (0.2e-9, 0.15e-9)
 
