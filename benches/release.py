@@ -12,7 +12,7 @@ from alotrack.macro import BenchError, Stream, Transient
 from model import loop as model
 
 VCO_HZ = 2 * line.BAUD
-FORCED_POINTS = (0.35, 0.60, 0.85)       # V; at ff_hot the 20 MHz control lies below them
+FORCED_POINTS = (0.32, 0.60, 0.90)       # V, 0.1 V beyond every 20 MHz control
 FORCED_SETTLE = 0.3e-6
 FORCED_WINDOW = 1.0e-6                   # about 20 VCO periods
 HOLD_TOLERANCE = 0.02e6                  # Hz

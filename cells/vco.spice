@@ -43,8 +43,8 @@ xmic   cs    cs    VDD  VDD  sg13_lv_pmos w=1u   l=1u
 * pass device, control resistor, Miller capacitor
 * 20u/1u: stays near saturation at 16 uA with x = 0.95 V at ss_cold
 xmpp   x     ga    VDD  VDD  sg13_lv_pmos w=10u  l=1u m=2
-* 156u/0.5u (81 kohm): 7.4 uA at 0.6 V gives Kvco of 12.2 MHz/V, K/Kc 0.16
-xrv    x     VSS   VSS       rppd w=0.5u l=156u b=0
+* 130u/0.5u (68 kohm): Kvco of 14 MHz/V at tt, K/Kc 0.18
+xrv    x     VSS   VSS       rppd w=0.5u l=130u b=0
 * 0.29 pF: crossover 6 to 10 MHz with at least 65 deg over corners
 xcm    ga    x               cap_cmim w=14u l=14u
 
@@ -53,8 +53,12 @@ xcm    ga    x               cap_cmim w=14u l=14u
 * ------------------------------------------------------------------------------
 * 20u/1u: matched copy of the pass device
 xmpm   vn    ga    VDD  VDD  sg13_lv_pmos w=10u  l=1u m=2
-* 5.06u/2u: fixed part, 1.26 x IBIAS, puts 20 MHz at VCTRL = 0.6 V
-xmpf   vn    IBIAS VDD  VDD  sg13_lv_pmos w=5.06u l=2u
+* Fixed part from a resistor of the same kind as xrv, so its share of the
+* summed current does not move with the sheet resistance. A mirror of IBIAS
+* scaled as 1/R^2 and rose with temperature, which put the 20 MHz control
+* anywhere from 0.2 V to 0.9 V.
+* 135u/0.5u (70 kohm): about 10 uA, 20 MHz at 0.57 V at tt, 0.43 to 0.78 V over corners
+xrf    VDD   vn    VSS       rppd w=0.5u l=135u b=0
 * 4u/1u and 2u/1u: ring current is half the summed current
 xmnd   vn    vn    VSS  VSS  sg13_lv_nmos w=4u   l=1u
 xmnm   vp    vn    VSS  VSS  sg13_lv_nmos w=2u   l=1u
