@@ -74,6 +74,15 @@ cvco   vco_out 0     50f
 * hold the ring in one state so that the operating point is a static one
 rstop  xvco.r1 0     1k
 
+* Start the operating point from the held state of the ring and the phase
+* generator. From all nodes at zero the Newton steps run away in the
+* non-overlap latch and end in NaN at ss_cold. The nodes are released once
+* the clamped solution is found, so the result is still the circuit's own.
+.nodeset v(xvco.r1)=0      v(xvco.r2)={vdd}  v(xvco.r3)=0      v(xvco.r4)={vdd}  v(xvco.r5)=0
+.nodeset v(xvco.ckb)={vdd} v(xvco.ck)=0      v(xvco.ob)={vdd}  v(vco_out)=0
+.nodeset v(xvco.n1)=0      v(xvco.m1)={vdd}  v(p1)=0           v(xvco.f1)={vdd}  v(xvco.d1)=0
+.nodeset v(xvco.n2)={vdd}  v(xvco.m2)=0      v(p2)={vdd}       v(xvco.f2)=0      v(xvco.d2)={vdd}
+
 * ------------------------------------------------------------------------------
 * Loop probe
 * ------------------------------------------------------------------------------
@@ -109,6 +118,7 @@ let offset = 0
 let out_level = 0
 let voltage_out = 0
 let voltage_probe = 0
+echo "operating point: nodeset of the held ring state, no fallback"
 
 * OUT at each level, SHIFT from the summing node found in a first pass
 foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95
