@@ -81,6 +81,14 @@ xcore  vdd 0 rxin vref vrefs out out ib_ota test vforce sae sal bte bteb btl btl
 xvco   vdd 0 out ib_vco p1v p2v vco_out vco
 rstop  xvco.r1 0     1k
 
+* Start the operating point from the held state of the ring and the phase
+* generator, as in ota_loop.sp. From all nodes at zero the Newton steps run
+* away in the non-overlap latch and end in NaN at ss_cold.
+.nodeset v(xvco.r1)=0      v(xvco.r2)={vdd}  v(xvco.r3)=0      v(xvco.r4)={vdd}  v(xvco.r5)=0
+.nodeset v(xvco.ckb)={vdd} v(xvco.ck)=0      v(xvco.ob)={vdd}  v(vco_out)=0
+.nodeset v(xvco.n1)=0      v(xvco.m1)={vdd}  v(p1v)=0          v(xvco.f1)={vdd}  v(xvco.d1)=0
+.nodeset v(xvco.n2)={vdd}  v(xvco.m2)=0      v(p2v)={vdd}      v(xvco.f2)=0      v(xvco.d2)={vdd}
+
 * estimated wires and inputs
 cvctrl out    0      20f
 cvref  vref   0      30f
