@@ -162,14 +162,12 @@ setting costs: 0.7 ps rms (trtol 1) leaves a residue of 0.09 of the band and no 
 reading, 3.4 ps (0.4 ns limit, trtol 1) readings up to 18 symbols longer, 10.6 ps (trtol 2)
 readings up to 155, and 41.5 ps (the default) readings of 185 to 201, as the transistors showed.
 
-1.1 VCO gain and centre (re-centring not taken)
------------------------------------------------
+1.1 VCO gain and centre
+-----------------------
 
-The VCO of this revision reads K/Kc 0.158, 0.178 and 0.142 at tt, ss_cold and ff_hot from the
-lock bench's forced points (clean-clone run of 588fcfe), so ff_hot lies under the
-specification's 0.15. A re-centred VCO was designed and measured, and then backed out: with it
-the ota_loop bench's operating point found no solution at ss_cold (bias node n1, NaN on the VCO's
-nodes), while the VCO of this revision converges there. The figures below are that design's.
+The earlier VCO read K/Kc 0.158, 0.178 and 0.142 at tt, ss_cold and ff_hot from the lock bench's
+forced points (clean-clone run of 588fcfe), so ff_hot lay under the specification's 0.15. The
+VCO is now re-centred as described below.
 
 K/Kc is proportional to the VCO gain at the 20 MHz point, which the lock and phase benches take in
 ln f from forced points at 0.32, 0.60 and 0.90 V. The fixed part of the VCO current was a mirror
@@ -240,6 +238,16 @@ spread from 22.6 to 29.4 MHz, because the ring's charge per cycle follows thresh
 temperature. No on-chip quantity without a stable reference tracks rppd, so Kvco keeps its
 resistor spread. At the eight mismatch samples at tt Kvco reads 13.81 to 14.39 MHz/V and the
 centre 19.63 to 21.63 MHz (vco_gain, ``signoff sim --samples 8``).
+
+The re-centred VCO was first backed out because the ota_loop bench found no operating point
+with it at ss_cold. The cause was numerical. Newton's steps from all nodes at zero ran away in
+the phase generator's non-overlap latch (n1, P1, d1, n2, P2, d2) and ended in NaN, which ngspice
+reported at the bias node n1; the bias alone and the V-to-I alone converge to one point from
+every start tried, and an ideal 77 kohm in place of the rppd fails the same way. The ota_loop,
+transfer and ota_settle benches, which hold the ring with a resistor, now start the operating
+point from that held state (.nodeset of ring, squaring and phase generator), and ota_loop reads
+83.3, 83.3 and 78.2 deg on the schematic core and 71.3, 64.1 and 67.5 deg on the merged
+extraction at tt, ss_cold and ff_hot (``signoff sim`` of this revision).
 
 
 2 Design failures
@@ -489,12 +497,16 @@ seen in schematic simulations at the corner named.
        stayed clamped two long delays after the sequencer took over.
      - The force and the output disable follow TEST at once, and the joins need TEST and the
        eighth delay tap. testmode at tt reads 0.52% (schematic core).
-   * - VCO centre (open)
+   * - VCO centre
      - The fixed part of the VCO current mirrored the bias current, which scales as 1/(mu R^2),
        so the 20 MHz control moved from 0.19 to 0.92 V over corners and crossings, and K/Kc fell
        to 0.142 at ff_hot.
-     - A 70 kohm rppd from VDD into the summing diode and a 68 kohm V-to-I resistor (section 1.1).
-       Backed out, because the ota_loop bench then found no operating point at ss_cold.
+     - A 70 kohm rppd from VDD into the summing diode and a 68 kohm V-to-I resistor (section 1.1):
+       K/Kc 0.177 to 0.197 at the corners.
+   * - ota_loop, transfer and ota_settle benches
+     - With the re-centred VCO the operating point at ss_cold ended in NaN, because Newton's steps
+       from zero ran away in the phase generator's non-overlap latch.
+     - A nodeset of the held ring state (section 1.1).
    * - merged extraction
      - The first merge of parallel fingers, with mean junctions, left the ota_loop bench's
        operating point at one level without a solution (bias node n1), where the unmerged
@@ -524,6 +536,15 @@ seen in schematic simulations at the corner named.
        the schematic's steps by about -2 mV, past the -1.7 mV row that the models configuration
        holds on the schematic (-1.19 mV at ss_cold). The rows on the drawn core stand in
        signoff/pending.
+   * - phase bench
+     - On the whole period's worst stretch the release 1% fast from the worst phase was still
+       acquiring in the window over symbols 100 to 180: at tt (K/Kc 0.158, start 1048450) the
+       model puts its window mean 0.016 UI below the locked loop's, which hid part of the static
+       error.
+     - The bench is released at the null at 20.00 MHz and reads symbols 60 to 140 (model: at
+       most 0.0014 UI of release tail over 300 starts at K/Kc 0.15 to 0.21). It now reads
+       0.0312, 0.0215 and 0.0314 UI at tt, ss_cold and ff_hot (``signoff sim`` of commit
+       d2a7729, schematic core). The lock bench shows the pull-in from 1% off.
 
 3 Simulation cost
 =================
@@ -761,6 +782,137 @@ against +0.40, stretch 10610, K/Kc 0.158). The slow release slipped once and rea
 slip for this stretch and phase at K/Kc 0.15. The lock figure of the clean-clone run before the
 change, 47 symbols at tt, was read on releases whose phase was not checked against the phase
 set.
+
+Static phase error by cause
+---------------------------
+
+The static sampling-phase error is the mean phase of the frame centres against the null of the
+copy line's isolated pulse over an 80-symbol window of the phase bench. The table was made with the bench as it stood
+before commit d2a7729 (a release held 1% fast, symbols 100 to 180). It
+has two kinds of cause. The data pattern moves the mean through the loop itself, and it is read
+from the sampled-loop model at the corner's K/Kc (0.158, 0.178 and 0.142 at tt, ss_cold and
+ff_hot) on the stretch and release phase that the phase bench chose. Charge that the integrator
+gains on every mark, whatever the samples, acts as an equal-sample step δ per mark and moves the
+phase by -δ/(g Kd), with g Kd = 0.30 V/UI in the model, so +1 mV per mark costs -0.0033 UI
+(alotrack architecture, section 4, and the review of the drawn-core landings, case M4).
+
+The terms at each corner are given in the table below, with the sign that the phase bench reads
+(positive is late). The budget is the static budget of alotrack architecture, section 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Budget (UI)
+     - tt (UI)
+     - ss_cold (UI)
+     - ff_hot (UI)
+     - Run
+   * - Data-pattern bias of the null
+     - 0.006
+     - -0.0030
+     - -0.0027
+     - -0.0033
+     - estimated: model, 20 locked runs of 10,000 symbols
+   * - Pattern wander of the window on the bench's stretch
+     - 0.010
+     - -0.0041
+     - -0.0003
+     - +0.0036
+     - estimated: model, reference locked 1,000 symbols ahead, less the bias
+   * - Slow centre not settled in the window
+     - 0.002
+     - -0.0001
+     - +0.0006
+     - 0.0000
+     - estimated: model, 1% fast release less the locked reference
+   * - Equal-sample transfer step at the mark levels (OTA offset and finite gain, flipped top
+       plate, sampling charge, VREFS against VREF)
+     - 0.015
+     - -0.0001
+     - +0.0005
+     - -0.0003
+     - measured: transfer deck at the corner, schematic core
+   * - Charge of the CT to Ccen share, through the slow centre
+     - 0.004
+     - +0.0182
+     - +0.0080
+     - +0.0244
+     - measured: transfer deck at the corner, schematic core
+   * - Copy line's null against the macro's RXIN load
+     - none
+     - +0.0001
+     - +0.0001
+     - -0.0001
+     - estimated: rxin_load at the corner, schematic core, and the line model
+   * - Slicer offset and timing
+     - none
+     - 0.0000
+     - 0.0000
+     - 0.0000
+     - estimated: slicer_offset at the corner, and the model
+   * - Sum of the terms
+     - 0.037
+     - +0.0110
+     - +0.0062
+     - +0.0243
+     -
+   * - Static phase error (magnitude)
+     - 0.04 (limit)
+     - 0.0160
+     - 0.0330
+     - 0.0189
+     - measured: phase at the corner, schematic core, clean-clone run of commit 588fcfe
+   * - Left unexplained (magnitude less sum)
+     -
+     - +0.0050
+     - +0.0268
+     - -0.0054
+     -
+
+The circuit rows come from the transfer bench's deck at the 20 MHz control of the corner (0.611,
+0.769 and 0.286 V from the vco_gain bench, the last extrapolated below its 0.5 V point), rewritten
+by ``tools/charge_deck.py``. At the null the E and L samples of a mark average 0.215 V from the 0.6
+V common mode, so positive marks are run at 0.815 V and negative marks at 0.385 V, and each row is
+the mean of the two because the AMI line has as many of each. The transfer step is the OUT step
+against VREF as the transfer bench reads it (+0.021, -0.148 and +0.100 mV per mark). The share is
+the change per mark of C1 (OUT - SUM) + CT (CTA - CTB) + Ccen (VCEN - VREF), which an ideal
+transfer and share leave unchanged, less the transfer step (-5.46, -2.40 and -7.32 mV per mark). It
+is the largest term at every corner and is four to six times its budget at tt and ff_hot. VCEN
+loses 0.25 to 0.85 mV, or 3.5 to 12 fC, on every mark. At tt the floating CT drops by about 0.12 V
+on both plates once it has left C1 (CTA falls from 0.607 V to 0.493 V), and at the share the CTA
+node is pulled back up from VCEN, which accounts for most of that charge if CTA carries about 80 fF
+to ground.
+
+The OTA offset, its finite gain and the reference difference act through the transfer and are
+already in the transfer-step row, whose budget is the sum of the four budget rows it holds. From an
+operating point at the corner's control, SUM sits -0.53, +0.59 and -2.07 mV from VREF, VREFS sits
+-0.022, -0.006 and -0.136 mV from VREF, and the OTA loop gain there is about 63, 61 and 42 dB
+(ota_loop). Alone, the offset would give -Vos/Kd, or +0.0005, -0.0006 and +0.0020 UI. The slicer
+offsets are 2.97, 3.18 and 3.53 mV (slicer_offset). No mark at lock lies near a threshold, so the
+model's phase did not move with the thresholds moved by 10 mV or the slicer's sample taken 1 ns
+late. The macro loads RXIN with 2.474, 2.447 and 2.354 pF (rxin_load) against the copy line's 2.41
+pF, and the null moves by 0.16 ns per pF.
+
+Note that the measured figures are magnitudes and come from the earlier revision, with one shared
+VREF and the earlier test preset, while the circuit rows are of this revision. With the sum taken
+as positive, the rows explain tt and ff_hot to within 0.006 UI and leave 0.027 UI unexplained at
+ss_cold, which no row covers. The model run with the whole per-mark step as its offset reads
++0.0119, +0.0069 and +0.0258 UI, close to the sum. The 99th percentile of the pattern wander over
+all 80-symbol windows of the locked runs is 0.0073, 0.0080 and 0.0069 UI. The present stretch table
+picks other stretches (start 1,048,450 at -0.50 UI at tt and ff_hot, 735,550 at -0.25 UI at
+ss_cold). A release at -0.50 UI is still settling in the window, by -0.016 UI at tt and -0.018 UI
+at ff_hot, so the same circuit rows then sum to +0.003, +0.007 and +0.007 UI. The model terms are
+printed by ``PYTHONPATH=. python3 tools/static_phase.py``, with ``--table`` for the stretch table
+of an earlier revision.
+
+The phase bench released at the null (commit d2a7729, earlier VCO, schematic core, ``signoff
+sim``) reads +0.0312, +0.0215 and +0.0314 UI at tt, ss_cold and ff_hot on the present stretches.
+The model puts the pattern's share of those windows at +0.0008, -0.0152 and +0.0010 UI, so the
+circuit's share is about +0.030, +0.037 and +0.030 UI, against +0.018, +0.009 and +0.024 UI from
+the transfer and share rows. The share charge is the term to cut first (a smaller CTA parasitic
+or a CT that is not left floating between transfer and share), and about 0.01 UI at tt and 0.028
+UI at ss_cold are still not traced to a cause.
 
 5 Corner crossings
 ==================

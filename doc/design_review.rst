@@ -319,11 +319,12 @@ amended them (E10 to E14). The table gives each case in the same form as section
        with wcs passives. The project's own window of 0.13 to 0.19 ran below the floor, and the
        VCO gain rows accepted 10.0 MHz/V (K/Kc 0.131).
      - serious
-     - Open. A re-centred VCO, whose fixed current came from an rppd of the V-to-I resistor's kind
-       and whose V-to-I resistor was 68 kohm, read K/Kc 0.177 to 0.197 at the corners and 0.163
-       to 0.209 at the six crossings on its own benches, but the ota_loop bench found no
-       operating point with it at ss_cold, so it was backed out. The VDD term and the
-       resistor's spread were not removed.
+     - The VCO is re-centred: its fixed current comes from an rppd of the V-to-I resistor's kind
+       and the V-to-I resistor is 68 kohm. vco_gain reads K/Kc 0.197, 0.177 and 0.183 at tt,
+       ss_cold and ff_hot and 0.163 to 0.209 at the six crossings (the crossings before the
+       reference split). The block benches that hold the ring start their operating point from
+       the held state, which the VCO needed at ss_cold. The VDD term and the resistor's spread
+       were not removed. loop_gain stays open until the model bench gives its figure.
      - K/Kc from the forced points at every corner (lock and phase benches) and at the
        crossings (vco_gain, ``make crossings``); loop_gain waits for the model bench.
    * - E2
@@ -391,7 +392,8 @@ amended them (E10 to E14). The table gives each case in the same form as section
        fingers merged into one instance with m = k and every capacitor kept (268 fingers into 124
        devices), and the whole-macro decks use KLU and save only the vectors they read. A phase
        run with it took about what the schematic's did. It is not yet in the models
-       configuration: the ota_loop bench's operating point found no solution on it at ss_cold.
+       configuration: the block benches now converge on it, but it would add about 80
+       process-minutes to a CI run that took 118 of its 120 minutes, and its transfer rows miss.
        Open (pending: layout_in_loop).
      - Every row of the models configuration with the extracted core; CI time.
    * - E8

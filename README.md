@@ -18,8 +18,8 @@ core (samplers, OTA, C1, CT, Ccen and their switches) is one leaf cell, `core`, 
 klayout.db script. Its extraction is judged in the analog configuration. `make extracted` writes
 it with each set of parallel fingers merged into one instance with m = k, which costs a
 whole-macro run about what the schematic does; the models configuration still simulates the
-core's schematic, because one block bench's operating point found no solution on the merged
-extraction at ss_cold.
+core's schematic, because the extraction's block benches would not fit in the CI time and its
+transfer rows miss.
 
 ```
             +------------------- integrator core -------------------------+
@@ -71,8 +71,8 @@ finished when this table was written.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.158 | 0.178 | 0.142 | under 0.15 at ff_hot; no model figure yet | earlier clean-clone run, schematic |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0160 | 0.0329 | 0.0236 | met | earlier clean-clone run, schematic core, earlier reference |
+| K/Kc at the 20 MHz control | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.197 | 0.177 | 0.183 | inside the limit; no model figure yet | this revision, vco_gain, schematic VCO |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0312 | 0.0215 | 0.0314 | met | phase bench released at the null (commit d2a7729, earlier VCO), schematic core |
 | Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.031, 0.012 | 0, 0, 0.028, 0.017 | 0, 0, 0.026, 0.014 | met | earlier clean-clone run, schematic core |
 | Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181; at ss_cold an earlier transistor run read 181 | model; lock bench not yet run at this revision |
 | OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
@@ -93,9 +93,8 @@ finished when this table was written.
 | Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
-A re-centred VCO that was measured and backed out is described, with its figures at the corners
-and six crossings, in the design notes, section 1.1; the crossings of the earlier revision are in
-section 5. Every row not met, and every part not built, stands in `signoff/pending` with its
+The re-centred VCO is described, with its figures at the corners and six crossings, in the
+design notes, section 1.1; the crossings of the earlier revision are in section 5. Every row not met, and every part not built, stands in `signoff/pending` with its
 reason.
 
 ## 3 Sign-off
@@ -146,4 +145,5 @@ stretches, each at its corner, outside CI (about an hour on 8 cores).
 | `tests/` | measurement and model tests; `tests/cases/` holds their inputs |
 | `doc/` | design notes and the architecture review table |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tools/` | scripts behind the static phase breakdown in the design notes |
 | `crossings/` | configuration of the corner crossings that `make crossings` runs outside CI |
