@@ -44,7 +44,7 @@ WORKERS           = 3
 
 # Last K/Kc of each corner from the lock bench's forced points (k_over_kc_forced), used only to
 # send each of the worst stretches to the corner nearest the K/Kc that found it
-CORNER_RATIOS = {"tt": 0.158, "ss_cold": 0.178, "ff_hot": 0.142}
+CORNER_RATIOS = {"tt": 0.198, "ss_cold": 0.177, "ff_hot": 0.183}
 
 STRETCH_TABLE = Path(__file__).with_name("stretches.csv")
 

@@ -11,6 +11,8 @@ import numpy as np
 from alotrack import line, measure
 from model import loop as model
 
+# The breakdown explains the phase runs of the earlier VCO and the phase bench before its
+# release at the null (commit d2a7729), so it keeps their K/Kc, release and window.
 CORNER_RATIOS = {"tt": 0.158, "ss_cold": 0.178, "ff_hot": 0.142}
 SYMBOLS       = 180            # phase bench, one release 1% fast
 WINDOW        = (100, 180)

@@ -82,12 +82,12 @@ finished when this table was written.
 | OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | this revision, ota_loop, schematic |
 | Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
 | Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | -0.26 to +0.27 | met on the schematic | this revision, transfer, schematic |
-| V-to-I loop phase margin (deg) | at least 60 | 66.8 | 71.8 | 61.0 | met | earlier clean-clone run, schematic |
+| V-to-I loop phase margin (deg) | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
 | Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
 | Test-mode count against free-running frequency (%) | at most 1 | 0.52 | 0.31 | 0.39 | met | this revision, testmode, schematic core |
-| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22, 10.0 to 14.7 | 18.9 to 20.7, 12.2 to 12.9 | | | met | earlier clean-clone run, schematic |
+| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22; 11.43 to 16.0 (project window: 11.43 MHz/V is K/Kc 0.15, the specification's floor) | 19.63 to 21.63, 13.81 to 14.39 | | | met | this revision, vco_gain at tt, eight samples, schematic |
 | VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0024 to 0.0069 over the corners, 0.0176 at ff_hot and 1.14 V | | | met | this revision, vcen_leak, schematic |
 | RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.35 to 2.47 over the corners | | | met | this revision, rxin_load, schematic |
 | Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
