@@ -549,150 +549,72 @@ seen in schematic simulations at the corner named.
 3 Simulation cost
 =================
 
-The whole macro has about 320 transistors. With trapezoidal integration, reltol = 1e-3 and a
-0.5 ns step limit it ran at about 25 s per simulated microsecond on one core at tt: the 1.9 us
-hold passes of the lock bench took 45 s to 52 s each, so a 2 us run took about 50 s. That step
-limit let the solver step across the VCO output edges and stall now and then, so the benches
-use a 0.2 ns limit, at which 5 us of the macro took 189 s: 38 s per microsecond, or about 76 s
-for a 2 us run. With gear and reltol = 1e-4 the macro ran at 89 s per microsecond. The device
-count is the main lever (about 4.5 us per device evaluation); the second sequencer cut went
-from 158 to 106 devices.
+The whole macro has about 390 transistors, about 100 of them in the sequencer. With trapezoidal
+integration, reltol = 1e-3 and a 0.2 ns step limit it runs at about 38 s per simulated
+microsecond on one core at tt, and trtol = 1, which the lock bench's final runs need (section 4),
+costs 1.6 times that. A profile puts 84% of the CPU in the PSP model, so the device count is the
+lever, and no simulator option gave more than a few percent. The lock bench runs three forced
+points (1.3 us), three hold passes (1.9 us, repeated when a held frequency misses its target by
+more than 0.02 MHz) and three final runs: the reference (33.8 us) and the 1% fast and slow
+releases (19.8 us each), on two workers when the machine has 8 cores. The phase bench runs its
+own forced points and hold pass and one 15.8 us release at the null (section 2, phase bench).
 
-The longest process of the lock bench is the reference run, 41.9 us of transient. The three
-final runs of one corner run side by side, after three forced-point runs (1.3 us) and three hold
-passes (1.9 us, repeated once when a held frequency misses 20.20, 19.80 or 20.00 MHz by more than
-0.02 MHz). The final runs use trtol = 1 (section 2), which costs 1.6 times the run time of the
-forced runs' options: a 1.3 us forced run at tt took 40 s with the default and 65 s with
-trtol = 1, operating point included. The phase bench runs one 20 us release after its own forced
-points and hold pass, with the default options.
+The merged extraction of the core (``make extracted``, 268 fingers into 124 devices, every
+capacitor kept) costs 1.05 to 1.09 times the schematic core on a whole-macro run, against 1.83
+times for Magic's netlist as written, because Magic writes every finger as a device. On the
+block benches it costs more: the transfer bench took about 16 min a corner on the extraction
+against 13 min on the schematic, and ota_settle 12 min against 7 min (``signoff sim``, one or two
+processes on the machine).
 
-The lock bench was run at the three corners side by side through ``signoff sim`` (10 to 12
-processes on 8 cores): each corner took 43 to 45 min, of which 40 to 42 min were the final runs.
-The table below gives the other benches' wall times from an earlier local run of the whole
-sign-off on this machine (8 cores), in which every bench ran beside the others; that run's lock
-bench still had the default options and took 42 to 44 min a corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Wall time
-     - Minutes allowed
-   * - lock, each corner
-     - 43 to 45 min (three corners side by side)
-     - 90
-   * - phase, each corner or mismatch sample
-     - 15 to 27 min (whole sign-off run)
-     - 60
-   * - testmode, each corner
-     - 12.6 to 15.6 min (block runs outside sign-off)
-     - 30
-   * - ota_settle, ota_loop, transfer, vco_vi_loop, startup
-     - under 3 min together (whole sign-off run)
-     - 30
-
-A whole sign-off run holds three corners of lock (nine processes), three corners and eight
-mismatch samples of phase, three of testmode and the short benches: about 500 core-minutes with
-the lock bench's final runs at trtol = 1. On 8 cores that fits inside the 120 min CI limit; on a
-2-core machine it does not, and the eight mismatch samples of phase alone then take about an
-hour.
-
-Measured in a clean-clone run of ``.ci/run`` on 8 cores with the extracted core in every
-whole-macro bench (lock benches with two workers, eleven ngspice processes at first): the lock
-bench's forced points and hold passes took 9 min at tt and 16 min at ss_cold and ff_hot, where
-the 20 MHz control lies outside the forced points and the hold pass took a second try; each phase
-run took 44 to 49 min, against 15 to 27 min for the schematic core in the first landing, so
-every whole-macro run costs about twice as much extracted. Projected from those times the whole
-run would have ended after about 115 min, against the 120 min of CI, so the models configuration
-now simulates the core's schematic. A lock run at tt on the circuits of the first landing, with a
-120-symbol lead, the 180-symbol stretch and two workers beside the other work of the machine,
-took 37 min: 26 min for the reference and 16 and 18 min for the two
-releases one after the other.
-
-Where the extracted core's cost comes from was measured on one 3.1 us run of the whole macro at
-tt, released at 1.6 us onto the stream with the lock bench's final options (trtol = 1), one
-ngspice process each beside other work of the machine: the core's schematic took 168 s, its
-extraction 299 s (1.78 times) and the extraction with its 1416 wiring capacitors taken out 239 s
-(1.42 times). The three runs took the same number of time points (24961, 23988 and 24032), so the
-cost is per point: Magic extracts each finger as its own device, 250 MOS against about 100
-instances in the schematic, where one instance carries its fingers in ng or m, and the wiring
-capacitors thicken the matrix. With that factor on the whole-macro runs of the last clean-clone
-run (lock 367, phase 276, testmode 42 and vcen_leak 33 process-minutes) the whole sign-off needs
-about 1.78 x 718 + 112 = 1390 process-minutes, about 175 min on 8 cores; with the extracted core in
-the phase bench alone, whose row the specification names extracted, about 1040, or 130 min. Both
-are past the 120 min of CI. Fingers of 8 um in place of 4 um in the sampler and output rows would
-leave about 185 extracted devices, which would bring the factor to about 1.6 (an estimate from the
-per-device cost above, not drawn). The models configuration therefore keeps the core's schematic;
-the drawn core's configuration holds the block rows on the extraction (section 2, the rows on the
-extracted core).
-
-A clean-clone run of ``.ci/run`` on commit b919d91 (8 cores, empty HOME; Cc of 0.38 pF, the
-start state of ring and counter, the drawn core's configuration with its ota_loop and transfer
-rows) took 85 min (5109 s): 73 min for the models configuration's spec check and about 11 min
-for the drawn core's configuration. It ended with SIGNOFF OPEN on the drawn core's configuration
-and SIGNOFF FAIL on the models configuration, only because the planted OTA fault's patch no
-longer applied after the Cc change; the patch is mended, and the fault was checked by hand on the
-schematic at tt (ota_loop with the 3 um resistor: 49.7 and 48.8 deg at the first two levels,
-against the 60 deg row). Its per-bench times were not kept. A clean-clone run on commit
-ac056a5, with the patch mended, ended the models configuration with SIGNOFF OPEN after 81 min of
-spec check (4872 s), the faults check catching both planted faults; its drawn core's
-configuration had not ended when this was written. The paragraph below gives the run before
-them.
-
-The clean-clone run of ``.ci/run`` on commit 588fcfe (8 cores, empty HOME, that revision's circuits and
-benches, core schematic in the whole-macro benches) took 94 min (5648 s) and ended with SIGNOFF
-OPEN on both configurations: 81 min for the models configuration's spec check, 12 min for the
-drawn core's settling bench on its extraction, and a few minutes for the tests, the layout and
-the rule checks. Its ngspice runs add up to about 830 min (from each deck's start to the end of
-its log, with more processes than cores for most of the run): lock 367, phase 276, transfer 55,
-testmode 42, vcen_leak 33, the drawn core's settling 25, ota_settle 15 and the other block
-benches 16. The table gives the wall time of each run.
+A clean-clone ``.ci/run`` of commit bc11da3 (8 cores, empty HOME, schematic core in the models
+configuration) took 104 min (6216 s): 92 min for the models configuration, 11 min for the drawn
+core's configuration and under a minute for the set-up and tests. The table gives each bench's
+wall time per run and its ngspice process-minutes (from each run folder's first to last file,
+with up to eleven processes on eight cores for the first 75 min).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Wall time of one run
+     - Process-minutes
      - Minutes allowed
    * - lock, each corner
-     - 63 to 68 min
+     - 75 to 78 min (reference 63 to 66 min, fast and slow releases 35 and 32 min one after the
+       other, hold passes repeated once at every corner)
+     - 435
      - 140
    * - phase, each corner or mismatch sample
-     - 20 to 33 min
+     - 23 to 26 min
+     - 270
      - 70
    * - testmode, each corner
-     - 13 to 14 min
+     - 20 min
+     - 60
      - 40
-   * - vcen_leak, each run
-     - 7 to 8 min
-     - 20
    * - transfer, each corner; each mismatch sample (two levels)
-     - 10 to 11 min; 2 min
+     - 8 to 9 min; 0.4 to 3 min
+     - 40
      - 30
+   * - vcen_leak, each run
+     - 10 min
+     - 39
+     - 20
    * - ota_settle, each corner
-     - 6 min (the ff_hot run stops early)
+     - 9 min
+     - 27
      - 30
-   * - rxin_load, slicer_offset, vco_gain, ota_loop, vref_loop, vco_vi_loop, startup
-     - under 2 min each
+   * - every other block bench
+     - under 5 min each
+     - 18
      - 30
 
-The lock and phase benches took more than half of their minutes (90 and 60) in this run, so their
-minutes are now 140 and 70. The first 50 min of the run held three lock corners of two workers
-each beside five phase runs, eleven processes on eight cores, and the block benches only started
-once phase runs had ended. The 60 min target is not met: the lock reference alone ran for about
-50 min in that crowd, and the phase bench's eleven runs need about 276 process-minutes, so the
-floor on 8 cores is about (367 + 276) / 8 = 80 min before the block benches. The 120 min of CI
-hold on a machine of this speed with about 25 min in hand, and not on one 1.6 times slower.
-
-The merged extraction (``make extracted``: signoff's own extraction of the drawn core with every
-set of parallel fingers merged into one instance with m = k, mean junctions and every capacitor
-kept) was timed on whole-macro runs with KLU and only the read vectors saved. A phase run took
-20 min at tt and 17 min at ss_cold alone on a machine carrying four to seven other processes
-(``signoff sim``, before the reference split), against 15 to 27 min for the schematic core in
-earlier whole runs. It read 0.0083 UI at tt (earlier VCO) and 0.0159 UI at ss_cold (re-centred
-VCO), locked, with no decision error. The models configuration does not use it yet, because the
-ota_loop bench found no operating point on it at ss_cold. No clean-clone run of this revision
-was timed.
+The 80 min target on 8 cores is not met. The lock bench is the longest path: its reference run
+alone took 63 to 66 min beside ten other processes, and signoff starts the block benches only
+after the lock and phase runs, in the order of the rows, so transfer and vcen_leak began after 72
+min. The models configuration kept the 8 cores busy for most of its 92 min, about 700
+core-minutes, so a 2-core machine would need about six hours. With the extracted core in the models configuration the block benches
+would add about 80 process-minutes, which this CI time does not hold.
 
 4 Lock readings
 ===============

@@ -393,8 +393,9 @@ amended them (E10 to E14). The table gives each case in the same form as section
        devices), and the whole-macro decks use KLU and save only the vectors they read. A phase
        run with it took about what the schematic's did. It is not yet in the models
        configuration: the block benches now converge on it, but it would add about 80
-       process-minutes to a CI run that took 118 of its 120 minutes, and its transfer rows miss.
-       Open (pending: layout_in_loop).
+       process-minutes, and its transfer rows miss. The phase bench is released at the null and
+       reads symbols 60 to 140, 40 symbols shorter; a clean-clone run of bc11da3 took 104 min on
+       8 cores, against the 80 min target. Open (pending: layout_in_loop, ci_time).
      - Every row of the models configuration with the extracted core; CI time.
    * - E8
      - The ends of the control range were not covered: 20 MHz lay near 0.20 V at the fast,

@@ -63,34 +63,32 @@ with a push-pull follower serves the OTA, the transfer return and the CT and hol
 the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 470 pF of their
 own.
 
-The figures below name their run. "This revision" marks `signoff sim` runs of single benches
-during the revision, each on the circuits named; "earlier clean-clone run" is `.ci/run` on a
-fresh clone of commit 588fcfe (schematic core, earlier VCO and reference), kept only where no run
-of this revision exists; "model" is `make model`. No clean-clone run of this revision had
-finished when this table was written.
+The figures below name their run. "Clean-clone run of bc11da3" is `.ci/run` on a fresh clone
+of that commit, whose circuits and benches are this revision's; "this revision" marks `signoff
+sim` runs of single benches on the same circuits; "model" is `make model`.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| K/Kc at the 20 MHz control | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.197 | 0.177 | 0.183 | inside the limit; no model figure yet | this revision, vco_gain, schematic VCO |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0312 | 0.0215 | 0.0314 | met | phase bench released at the null (commit d2a7729, earlier VCO), schematic core |
-| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.031, 0.012 | 0, 0, 0.028, 0.017 | 0, 0, 0.026, 0.014 | met | earlier clean-clone run, schematic core |
-| Lock, worst stretch of the whole period (symbols) | at most 150 | | | | open: the model reads 159 to 181; at ss_cold an earlier transistor run read 181 | model; lock bench not yet run at this revision |
+| K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.198 | 0.177 | 0.183 | inside the limit; no model figure yet | clean-clone run of bc11da3, schematic core |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0147; 0.0028 to 0.0220 over eight mismatch samples | 0.0186 | 0.0079 | met | clean-clone run of bc11da3, schematic core, phase bench released at the null |
+| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.065, 0.014 | 0, 0, 0.099, 0.034 | 0, 0, 0.081, 0.031 | met | clean-clone run of bc11da3, schematic core |
+| Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 13 times; the fast release settles in 50, 82 and 60 | clean-clone run of bc11da3, schematic core |
 | OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
-| OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.5 | missed | this revision, ota_settle, schematic |
+| OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.6 | missed | clean-clone run of bc11da3, schematic core |
 | OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
 | OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
-| OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | this revision, ota_loop, schematic |
+| OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | clean-clone run of bc11da3, schematic core |
 | Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
-| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.48 | -1.19 to +0.43 | -0.26 to +0.27 | met on the schematic | this revision, transfer, schematic |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.47 | -1.19 to +0.42 | -0.26 to +0.27 | met on the schematic | clean-clone run of bc11da3, schematic core |
 | V-to-I loop phase margin (deg) | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
 | Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
-| Test-mode count against free-running frequency (%) | at most 1 | 0.52 | 0.31 | 0.39 | met | this revision, testmode, schematic core |
+| Test-mode count against free-running frequency (%) | at most 1 | 0.26 | 0.22 | 0.39 | met | clean-clone run of bc11da3, schematic core |
 | VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22; 11.43 to 16.0 (project window: 11.43 MHz/V is K/Kc 0.15, the specification's floor) | 19.63 to 21.63, 13.81 to 14.39 | | | met | this revision, vco_gain at tt, eight samples, schematic |
-| VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0024 to 0.0069 over the corners, 0.0176 at ff_hot and 1.14 V | | | met | this revision, vcen_leak, schematic |
-| RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.35 to 2.47 over the corners | | | met | this revision, rxin_load, schematic |
-| Power (mW) | at most 2 | 0.457 | | | met | earlier clean-clone run; about 0.1 mW more with the VREF follower (estimate) |
+| VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0023 | 0.0009 | 0.0067; 0.0176 at 1.14 V | met | clean-clone run of bc11da3, schematic core |
+| RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.56 | 2.59 | 2.26 | met | clean-clone run of bc11da3, schematic core |
+| Power (mW) | at most 2 | 0.577 | | | met | clean-clone run of bc11da3, schematic core |
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
 The re-centred VCO is described, with its figures at the corners and six crossings, in the
@@ -122,17 +120,14 @@ make test
 CI runs `.ci/run`, which installs the Python packages, builds the counter, runs the tests and
 `signoff run` on every configuration in `signoff/`, and prints the pending list. Other targets
 are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table),
-`make crossings` (each block's shortest bench at four corner crossings, about 40 min on two
-cores) and `make signoff`.
+`make crossings` (the block benches at six corner crossings, outside CI) and `make signoff`.
 
-A clean-clone `.ci/run` of the revision before the extracted core entered the whole-macro
-benches (commit b919d91) took 85 minutes on 8 cores. Its longest benches were the lock bench (63
-to 68 minutes a corner) and the phase bench (20 to 33 minutes a run, eleven runs), and its ngspice
-runs added up to about 830 minutes, so on 2 cores the same work would take about seven hours and
-does not fit the 120 minutes of CI. With the merged extraction a phase run took 17 to 20 minutes
-alone (tt and ss_cold, before the reference split), about what the schematic core took. `make extracted`
-writes the merged netlist, and `make model-check` runs the lock bench on the model's three worst
-stretches, each at its corner, outside CI (about an hour on 8 cores).
+A clean-clone `.ci/run` of commit bc11da3 took 104 minutes on 8 cores: 92 for the models
+configuration, whose lock bench (75 to 78 minutes a corner) is the longest path, and 11 for the
+drawn core's. It used about 700 core-minutes, so a 2-core machine would need about six hours,
+past the 120 minutes of CI. `make extracted` writes the merged netlist, and `make model-check`
+runs the lock bench on the model's three worst stretches, each at its corner, outside CI (about
+an hour on 8 cores).
 
 | Folder | Contents |
 |---|---|
