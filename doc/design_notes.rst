@@ -619,22 +619,45 @@ would add about 80 process-minutes, which this CI time does not hold.
 4 Lock readings
 ===============
 
-The lock figures come from the lock bench run at each corner through ``signoff sim`` with the
-final runs at trtol = 1. Every corner made no decision error after symbol 150. Read against the
-locked reference symbol by symbol, the VCTRL difference of the worse release stays inside its
-band (5% of the forced-control step, 0.67 to 0.70 mV) from symbol 75 at tt, 68 at ss_cold and
-75 at ff_hot, and the sampling phase of both releases comes within 0.05 UI of the reference's
-within 12 to 22 symbols. The noise-free sampled model gives 75 and 79 symbols for the two
-releases at nominal values.
+The lock bench runs, at each corner, the worst stretch of the whole-period scan for the K/Kc of
+its own forced points (section 1), with the final runs at trtol = 1 (section 2, lock bench). The
+table gives the clean-clone run of bc11da3 (schematic core, re-centred VCO). The fast release
+settles at every corner. The slow release, let go at the model's worst phase, slips a cycle on
+most of the early marks and never settles inside the 180 symbols, as the model's plain loop
+predicts for these stretches (161 and 181 symbols), and it decides some symbols wrong after
+symbol 150.
 
-Before the change, the same bench with the default truncation tolerance read 201 (never
-settled) at every corner: the releases followed the reference to within 1 to 5 mV after symbol
-80 and their sampling phase differed from the reference's by 0.004 UI rms over symbols 100 to
-200. Three diagnostic runs at tt told the causes apart. Saving VCEN showed the slow centre of
-each release within 1.2 mV of the reference's from symbol 80 on, no further off than in the run
-with tighter tolerances that settled, so it was not the slow state. A forced run showed 39 ps rms of VCO period scatter that only the
-tolerances could make. A lock run with reltol = 1e-4 and tighter absolute tolerances settled
-both releases in 75 symbols, with the phase difference falling to 0.0001 UI rms by symbol 180.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K/Kc
+     - Stretch (start, phase)
+     - Fast release, VCTRL and phase (symbols)
+     - Slow release slips
+     - Lock (symbols)
+     - Decision errors after 150
+   * - tt
+     - 0.198
+     - 540000, -0.50 UI
+     - 50, 17
+     - 18
+     - 181
+     - 7
+   * - ss_cold
+     - 0.177
+     - 735550, -0.25 UI
+     - 82, 66
+     - 13
+     - 181
+     - 4
+   * - ff_hot
+     - 0.183
+     - 735550, -0.25 UI
+     - 60, 13
+     - 13
+     - 181
+     - 5
 
 The phase bench keeps the default options because its figure is a mean over 80 symbols. Its
 final run repeated with trtol = 1 read 0.0064 UI at tt and 0.0118 UI at ss_cold, against 0.0057
@@ -829,7 +852,10 @@ printed by ``PYTHONPATH=. python3 tools/static_phase.py``, with ``--table`` for 
 of an earlier revision.
 
 The phase bench released at the null (commit d2a7729, earlier VCO, schematic core, ``signoff
-sim``) reads +0.0312, +0.0215 and +0.0314 UI at tt, ss_cold and ff_hot on the present stretches.
+sim``) read +0.0312, +0.0215 and +0.0314 UI at tt, ss_cold and ff_hot on that VCO's stretches.
+With the re-centred VCO and its own stretches it reads 0.0147, 0.0186 and 0.0079 UI, and 0.0028
+to 0.0220 UI over the eight mismatch samples at tt (clean-clone run of bc11da3), which this
+breakdown has not been redone for.
 The model puts the pattern's share of those windows at +0.0008, -0.0152 and +0.0010 UI, so the
 circuit's share is about +0.030, +0.037 and +0.030 UI, against +0.018, +0.009 and +0.024 UI from
 the transfer and share rows. The share charge is the term to cut first (a smaller CTA parasitic
