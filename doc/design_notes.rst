@@ -622,10 +622,10 @@ would add about 80 process-minutes, which this CI time does not hold.
 The lock bench runs, at each corner, the worst stretch of the whole-period scan for the K/Kc of
 its own forced points (section 1), with the final runs at trtol = 1 (section 2, lock bench). The
 table gives the clean-clone run of bc11da3 (schematic core, re-centred VCO). The fast release
-settles at every corner. The slow release, let go at the model's worst phase, slips a cycle on
-most of the early marks and never settles inside the 180 symbols, as the model's plain loop
-predicts for these stretches (161 and 181 symbols), and it decides some symbols wrong after
-symbol 150.
+settles at every corner. The slow release, let go at the model's worst phase, slips 13 to 18
+times and does not settle inside the 180 symbols, which the model's plain loop also reads as
+over 150 on these stretches (161 and 181 symbols, with 6 slips), and it decides 4 to 7 symbols
+wrong after symbol 150.
 
 .. list-table::
    :header-rows: 1
