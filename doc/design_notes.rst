@@ -239,6 +239,14 @@ temperature. No on-chip quantity without a stable reference tracks rppd, so Kvco
 resistor spread. At the eight mismatch samples at tt Kvco reads 13.81 to 14.39 MHz/V and the
 centre 19.63 to 21.63 MHz (vco_gain, ``signoff sim --samples 8``).
 
+The crossings were run again on this revision (``make crossings-vco_gain crossings-ota_loop
+crossings-vco_vi_loop crossings-startup``, split reference and held-ring operating points): the
+vco_gain figures in the table are unchanged to the digits shown, the integrator loop keeps 78.4
+to 85.4 deg and the V-to-I loop 66.6 to 73.0 deg at the six crossings, and the bias current
+settles within 1.08 us except with the 100 us ramp at ff, wcs and 1.26 V, where it takes 1.98 us
+against the 2 us of bias_startup. The transfer, ota_settle and testmode benches were not run at
+the crossings.
+
 The re-centred VCO was first backed out because the ota_loop bench found no operating point
 with it at ss_cold. The cause was numerical. Newton's steps from all nodes at zero ran away in
 the phase generator's non-overlap latch (n1, P1, d1, n2, P2, d2) and ended in NaN, which ngspice
