@@ -243,7 +243,7 @@ The crossings were run again on this revision (``make crossings-vco_gain crossin
 crossings-vco_vi_loop crossings-startup``, split reference and held-ring operating points): the
 vco_gain figures in the table are unchanged to the digits shown, the integrator loop keeps 78.4
 to 85.4 deg and the V-to-I loop 66.6 to 73.0 deg at the six crossings, and the bias current
-settles within 1.08 us except with the 100 us ramp at ff, wcs and 1.26 V, where it takes 1.98 us
+settles within 1.09 us except with the 100 us ramp at ff, wcs and 1.26 V, where it takes 1.98 us
 against the 2 us of bias_startup. The transfer, ota_settle and testmode benches were not run at
 the crossings.
 
