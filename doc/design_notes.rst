@@ -591,7 +591,7 @@ with up to eleven processes on eight cores for the first 75 min).
      - 75 to 78 min (reference 63 to 66 min, fast and slow releases 35 and 32 min one after the
        other, hold passes repeated once at every corner)
      - 435
-     - 140
+     - 160
    * - phase, each corner or mismatch sample
      - 23 to 26 min
      - 270
@@ -599,7 +599,7 @@ with up to eleven processes on eight cores for the first 75 min).
    * - testmode, each corner
      - 20 min
      - 60
-     - 40
+     - 45
    * - transfer, each corner; each mismatch sample (two levels)
      - 8 to 9 min; 0.4 to 3 min
      - 40
@@ -607,7 +607,7 @@ with up to eleven processes on eight cores for the first 75 min).
    * - vcen_leak, each run
      - 10 min
      - 39
-     - 20
+     - 25
    * - ota_settle, each corner
      - 9 min
      - 27
@@ -617,7 +617,8 @@ with up to eleven processes on eight cores for the first 75 min).
      - 18
      - 30
 
-The 80 min target on 8 cores is not met. The lock bench is the longest path: its reference run
+The minutes of lock, testmode and vcen_leak were raised to about twice these times (160, 45
+and 25). The 80 min target on 8 cores is not met. The lock bench is the longest path: its reference run
 alone took 63 to 66 min beside ten other processes, and signoff starts the block benches only
 after the lock and phase runs, in the order of the rows, so transfer and vcen_leak began after 72
 min. The models configuration kept the 8 cores busy for most of its 92 min, about 700
