@@ -73,12 +73,12 @@ sim` runs of single benches on the same circuits; "model" is `make model`.
 | Static sampling-phase error (UI) | at most 0.04 | 0.0147; 0.0028 to 0.0220 over eight mismatch samples | 0.0186 | 0.0079 | met | clean-clone run of bc11da3, schematic core, phase bench released at the null |
 | Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.065, 0.014 | 0, 0, 0.099, 0.034 | 0, 0, 0.081, 0.031 | met | clean-clone run of bc11da3, schematic core |
 | Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 13 times; the fast release settles in 50, 82 and 60 | clean-clone run of bc11da3, schematic core |
-| OTA settling to 0.2%, extracted (ns) | at most 20 | 23.2 | 27.4 | 24.2 | missed; the bench stops on its 5% step check | this revision, ota_settle, extracted |
+| OTA settling to 0.2%, extracted (ns) | at most 20 | 23.1 | 27.4 | 24.6 | missed; the bench stops on its 5% step check (5.6, 6.1 and 7.3%) | clean-clone run of bc11da3, drawn core's configuration |
 | OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.6 | missed | clean-clone run of bc11da3, schematic core |
-| OUT alone settling, extracted (ns) | no row | 45.5 | 54.0 | 54.3 | figure | this revision, ota_settle, extracted |
-| OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | this revision, ota_loop, extracted |
+| OUT alone settling, extracted (ns) | no row | 45.5 | 54.1 | 54.7 | figure | clean-clone run of bc11da3, drawn core's configuration |
+| OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | clean-clone run of bc11da3, drawn core's configuration |
 | OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | clean-clone run of bc11da3, schematic core |
-| Transfer step with VE = VL, extracted (mV) | +/- 1.7 | +1.06 to +3.21 | +2.36 to +4.67 | -1.10 to +0.83 | missed | analog sign-off of commit b919d91, extracted, before the reference split |
+| Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.35 to +2.60 | +2.33 to +4.23 | -3.71 to +0.13 | missed | clean-clone run of bc11da3, drawn core's configuration |
 | Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.47 | -1.19 to +0.42 | -0.26 to +0.27 | met on the schematic | clean-clone run of bc11da3, schematic core |
 | V-to-I loop phase margin (deg) | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
