@@ -550,9 +550,10 @@ seen in schematic simulations at the corner named.
        model puts its window mean 0.016 UI below the locked loop's, which hid part of the static
        error.
      - The bench is released at the null at 20.00 MHz and reads symbols 60 to 140 (model: at
-       most 0.0014 UI of release tail over 300 starts at K/Kc 0.15 to 0.21). It now reads
-       0.0312, 0.0215 and 0.0314 UI at tt, ss_cold and ff_hot (``signoff sim`` of commit
-       d2a7729, schematic core). The lock bench shows the pull-in from 1% off.
+       most 0.0014 UI of release tail over 300 starts at K/Kc 0.15 to 0.21). It read
+       0.0312, 0.0215 and 0.0314 UI at tt, ss_cold and ff_hot with the earlier VCO (``signoff
+       sim`` of commit d2a7729, schematic core), and 0.0147, 0.0186 and 0.0079 UI with the
+       re-centred one (section 4). The lock bench shows the pull-in from 1% off.
 
 3 Simulation cost
 =================
