@@ -118,7 +118,7 @@ let offset = 0
 let out_level = 0
 let voltage_out = 0
 let voltage_probe = 0
-echo "operating point: nodeset of the held ring state, no fallback"
+echo "operating point: started from the held ring state (nodeset)"
 
 * OUT at each level, SHIFT from the summing node found in a first pass
 foreach lv 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95

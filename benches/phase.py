@@ -8,7 +8,7 @@ from alotrack.macro import Transient
 import release
 
 # Released at the null at 20.00 MHz, the loop only has to move to its own static phase.
-# Over the whole stream the model leaves at most 0.0014 UI of that move in a window from
+# Over 300 starts of the stream the model leaves at most 0.0014 UI of that move in a window from
 # symbol 60 (K/Kc 0.15 to 0.21, 10 mV of integrator offset either way), inside the 0.002 UI
 # that the static budget gives the release tail.
 SYMBOLS = 140
