@@ -43,7 +43,7 @@ xmic   cs    cs    VDD  VDD  sg13_lv_pmos w=1u   l=1u
 * pass device, control resistor, Miller capacitor
 * 20u/1u: stays near saturation at 16 uA with x = 0.95 V at ss_cold
 xmpp   x     ga    VDD  VDD  sg13_lv_pmos w=10u  l=1u m=2
-* 130u/0.5u (68 kohm): Kvco of 14 MHz/V at tt, K/Kc 0.18
+* 130u/0.5u (68 kohm): Kvco of 14 MHz/V at tt, K/Kc 0.18 to 0.20 over corners
 xrv    x     VSS   VSS       rppd w=0.5u l=130u b=0
 * 0.29 pF: crossover 6 to 10 MHz with at least 65 deg over corners
 xcm    ga    x               cap_cmim w=14u l=14u
