@@ -70,8 +70,10 @@ xcore  vdd 0 rxin vref vrefs out out ib_ota test vforce sae sal bte bteb btl btl
 * counter starts in H4, so the first P1 is H1
 .ic v(xseq.q1)=0 v(xseq.q1b)={vdd} v(xseq.q2)=0 v(xseq.q2b)={vdd}
 
-* the early top plate floats at the start
-.option rshunt=1e12
+* The early top plate floats at the start. The first plain Newton pass from
+* the node set below ran away to NaN in the bias core at some corners (ss_cold,
+* extracted core), so the operating point starts with gmin stepping.
+.option rshunt=1e12 noopiter
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -88,6 +90,11 @@ rstop  xvco.r1 0     1k
 .nodeset v(xvco.ckb)={vdd} v(xvco.ck)=0      v(xvco.ob)={vdd}  v(vco_out)=0
 .nodeset v(xvco.n1)=0      v(xvco.m1)={vdd}  v(p1v)=0          v(xvco.f1)={vdd}  v(xvco.d1)=0
 .nodeset v(xvco.n2)={vdd}  v(xvco.m2)=0      v(p2v)={vdd}      v(xvco.f2)=0      v(xvco.d2)={vdd}
+
+* bias core and VREF near their working point
+.nodeset v(xbias.n1)=0.47  v(xbias.pg)={vdd-0.59} v(xbias.rs)=0.12 v(xbias.su)=0
+.nodeset v(xbias.vin)=0.81 v(xbias.vr)=0.42  v(xbias.x)=0.7   v(vref)=0.41  v(vrefs)=0.41
+.nodeset v(ib_ota)={vdd-0.59} v(ib_vco)={vdd-0.69}
 
 * estimated wires and inputs
 cvctrl out    0      20f
