@@ -146,7 +146,7 @@ xm4    X      D1     VSS    VSS  sg13_lv_nmos w=3.5u l=1u           $ density of
 * The NMOS has an Early voltage of only a few volts at any length here, so
 * the driver is cascoded to reach 60 dB.
 xm6    C6     X      SN     VSS  sg13_lv_nmos w=3u   l=0.4u  m=7    $ 7 x 3u: second pole
-xm6c   OUT    VCAS   C6     VSS  sg13_lv_nmos w=16u  l=0.3u         $ 16u: headroom at low OUT
+xm6c   OUT    VCAS   C6     VSS  sg13_lv_nmos w=32u  l=0.3u         $ 32u: second pole at OUT = 0.25 V, ss_cold
 
 * enable, open with EN low so that OUT can be forced
 xmen   SN     EN     VSS    VSS  sg13_lv_nmos w=10u  l=0.13u        $ 10u: 10 mV drop
@@ -156,10 +156,32 @@ xmenb  SP     ENB    VDD    VDD  sg13_lv_pmos w=20u  l=0.13u        $ 20u: 10 mV
 * Amplifier compensation
 * ------------------------------------------------------------------------------
 
-* Rz about 4.5 kohm, well above 1/gm of the driver, puts the zero in the
-* left half-plane near the output pole.
-xrz    X     Z     VSS   rsil w=0.5u l=320u                          $ 4.5 kohm: zero
-xcc    Z     OUT   cap_cmim w=16u l=16u                              $ 0.38 pF: 60 deg extracted, ss_cold
+* Rz is drawn as 20 serpentine segments of 10 um and written segment by
+* segment, so that the heads of each (about 18 ohm) are simulated as drawn.
+* It stays near 3 kohm. Outside the transfer C1 alone loads OUT, and a larger
+* Rz lifts the loop gain to a plateau near unity among the high poles. rsil
+* rises about 18% from 27 C to 85 C, so the hot corners bind.
+xrz1  X      Z1     VSS   rsil w=0.5u l=10u                         $ 20 x 10u: 3.1 kohm at 27 C
+xrz2  Z1     Z2     VSS   rsil w=0.5u l=10u
+xrz3  Z2     Z3     VSS   rsil w=0.5u l=10u
+xrz4  Z3     Z4     VSS   rsil w=0.5u l=10u
+xrz5  Z4     Z5     VSS   rsil w=0.5u l=10u
+xrz6  Z5     Z6     VSS   rsil w=0.5u l=10u
+xrz7  Z6     Z7     VSS   rsil w=0.5u l=10u
+xrz8  Z7     Z8     VSS   rsil w=0.5u l=10u
+xrz9  Z8     Z9     VSS   rsil w=0.5u l=10u
+xrz10 Z9     Z10    VSS   rsil w=0.5u l=10u
+xrz11 Z10    Z11    VSS   rsil w=0.5u l=10u
+xrz12 Z11    Z12    VSS   rsil w=0.5u l=10u
+xrz13 Z12    Z13    VSS   rsil w=0.5u l=10u
+xrz14 Z13    Z14    VSS   rsil w=0.5u l=10u
+xrz15 Z14    Z15    VSS   rsil w=0.5u l=10u
+xrz16 Z15    Z16    VSS   rsil w=0.5u l=10u
+xrz17 Z16    Z17    VSS   rsil w=0.5u l=10u
+xrz18 Z17    Z18    VSS   rsil w=0.5u l=10u
+xrz19 Z18    Z19    VSS   rsil w=0.5u l=10u
+xrz20 Z19    Z      VSS   rsil w=0.5u l=10u
+xcc    Z     OUT   cap_cmim w=16u l=16u                              $ 0.38 pF: crossover against settling
 
 * ------------------------------------------------------------------------------
 * Integrating capacitor

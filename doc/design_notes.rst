@@ -253,9 +253,10 @@ the phase generator's non-overlap latch (n1, P1, d1, n2, P2, d2) and ended in Na
 reported at the bias node n1; the bias alone and the V-to-I alone converge to one point from
 every start tried, and an ideal 77 kohm in place of the rppd fails the same way. The ota_loop,
 transfer and ota_settle benches, which hold the ring with a resistor, now start the operating
-point from that held state (.nodeset of ring, squaring and phase generator), and ota_loop reads
-83.3, 83.3 and 78.2 deg on the schematic core and 71.3, 64.1 and 67.5 deg on the merged
-extraction at tt, ss_cold and ff_hot (``signoff sim`` of this revision).
+point from that held state (.nodeset of ring, squaring and phase generator). They also set the
+bias core and VREF near their working point and start with gmin stepping (``noopiter``), and
+ota_loop sets the test chain's logic levels, because a first plain Newton pass still ran away to
+NaN in the bias core at some corners and levels. The ota_loop figures are in section 5.2.
 
 
 2 Design failures
@@ -554,6 +555,26 @@ seen in schematic simulations at the corner named.
        0.0312, 0.0215 and 0.0314 UI at tt, ss_cold and ff_hot with the earlier VCO (``signoff
        sim`` of commit d2a7729, schematic core), and 0.0147, 0.0186 and 0.0079 UI with the
        re-centred one (section 4). The lock bench shows the pull-in from 1% off.
+   * - integrator OTA
+     - In hold, where C1 alone loads OUT, the integrator loop kept 40.6 deg at ff_hot and 32.8 to
+       50.8 deg at tt and ss with 85 C (extracted core, ota_loop with the hold and CT-share
+       states). The Rz-Cc zero, set against the transfer's load, lay below the hold state's
+       output pole, so the loop gain stayed within a few dB of unity from about 100 to 300 MHz
+       and crossed among the higher poles. Rz was rsil, about 18% higher at 85 C, and its 32
+       drawn segments added their heads (4.9 to 5.1 kohm extracted against 4.5 kohm in the
+       schematic).
+     - Rz of 20 segments (3.1 kohm at 27 C), written segment by segment in the schematic, keeps
+       the zero above the hold crossover. The transfer margin at OUT = 0.25 V, which the zero had
+       carried, came back with the output cascode widened from 16 um to 32 um. Extracted: 71.8 to
+       73.9 deg at the corners and 67.5 deg or more at every crossing, 85.7 deg or more in hold
+       (section 5.2).
+   * - core layout
+     - With the resistor row narrower, the Metal4 line of XEFB, which drives the SUM dummy of the
+       early transfer switch, moved beside XBBBN and XEF. Their edges reached SUM through the dummy's
+       gate, and the extracted equal-sample steps moved by 0.4 to 0.6 mV (tt, 0.33 V line, negative
+       mark: +1.39 to +2.00 mV; ff_hot, 0.87 V line, positive mark: -1.35 to -1.74 mV).
+     - The resistor row keeps room for 32 segments and the wider cascode is drawn with longer
+       fingers, so every line keeps its place: +1.37 and -1.40 mV.
 
 3 Simulation cost
 =================
@@ -877,13 +898,11 @@ UI at ss_cold are still not traced to a cause.
 
 The three sign-off corners move transistors, supply, temperature and passives together. The
 specification's ranges also allow combinations that none of them covers, so each block's shortest
-bench is run once more at four crossings, outside CI, with ``make crossings``. The target reads
-``crossings/crossings.toml``, which lists the library and the block benches of
-``signoff/alotrack.toml`` and one corner per crossing. It lies outside ``signoff/``, so that
-``make signoff`` does not run it. The crossings are given in the table below, with the typical
-corner as reference. Every figure of this section was read with Cc of 0.25 pF, before Cc became
-0.38 pF for the margin on the extracted core (section 2), and the target has not been run again
-since; the OTA figures below (settling and loop margin) no longer hold for this revision.
+bench is run once more at the crossings below, outside CI, with ``make crossings``. The target
+reads ``crossings/crossings.toml``, which lists the library and the block benches of
+``signoff/alotrack.toml``, the drawn core by its layout (so the core is simulated extracted) and
+one corner per crossing. It lies outside ``signoff/``, so that ``make signoff`` does not run it.
+The crossings are given in the table below, with the typical corner as reference.
 
 .. list-table::
    :header-rows: 1
@@ -918,18 +937,43 @@ since; the OTA figures below (settling and loop margin) no longer hold for this 
      - 1.20
      - 27
      - wcs
+   * - ff_wcs_high
+     - ff
+     - 1.26
+     - 27
+     - wcs
+   * - ss_bcs_low
+     - ss
+     - 1.14
+     - 27
+     - bcs
+   * - tt_hot_low
+     - tt
+     - 1.14
+     - 85
+     - typ
+   * - tt_hot_high
+     - tt
+     - 1.26
+     - 85
+     - typ
+   * - ss_hot_low
+     - ss
+     - 1.14
+     - 85
+     - wcs
+   * - ss_hot_high
+     - ss
+     - 1.26
+     - 85
+     - wcs
 
-Every bench converged and measured every case at every crossing, and no block stopped working.
-The only row that misses at the crossings, ota_settling, also misses at tt in the reference run,
-in the same way, and stands in ``signoff/pending``. The transfer steps were read again after the
-CT summing-side dummy was cut (section 5.3); the other benches were run before that change, which
-moves only the charge at the end of a transfer. Every other row holds at every crossing.
-
-
-The crossing figures come from the run "make crossings, schematic, 2026-12-23". The tt figures
-come from ``signoff sim crossings/crossings.toml BENCH --corner tt`` on the same revision
-("tt reference, schematic, 2026-12-23"). The core is simulated from its schematic, as in the
-models configuration.
+Section 5.2 is of this revision, on the extracted core. Sections 5.1 and 5.3 to 5.6 come from an
+earlier revision, with Cc of 0.25 pF and the core simulated from its schematic, at the first four
+crossings (run "make crossings, schematic, 2026-12-23"; the tt figures from ``signoff sim
+crossings/crossings.toml BENCH --corner tt`` on the same revision). Their OTA figures no longer
+hold for this revision. In that run every bench converged and measured every case at every
+crossing, and the only row that missed, ota_settling, also missed at tt.
 
 5.1 OTA settling
 ----------------
@@ -992,46 +1036,108 @@ the VREF correction, the tail lasts 132 to 141 ns at every crossing.
 5.2 OTA loop
 ------------
 
-The ota_loop bench reads the integrator loop gain in the transfer phase at eight OUT levels from
-0.25 V to 0.95 V. The ota_stability row asks for at least 60 degrees of phase margin at the
-worst level.
+The ota_loop bench reads the integrator loop gain at eight OUT levels from 0.25 V to 0.95 V in
+each state of the switched load: the transfer of a mark, hold (C1 alone on SUM, both channels
+tracking) and the CT share. The ota_stability row asks for at least 60 degrees of phase margin
+in the worst state at the worst level. This subsection was run again on this revision, with the
+core extracted at every crossing (``signoff sim crossings/crossings.toml ota_loop``) and at the
+three corners (``signoff sim signoff/alotrack_core.toml ota_loop``). The table gives the worst
+margin, which lies in the transfer everywhere, the worst margin in hold (the CT share reads within
+0.1 deg of it), the lowest loop gain and the crossover range over the levels.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Phase margin (deg)
+     - Hold (deg)
      - Lowest loop gain (dB)
      - Crossover (MHz)
      - ota_stability
    * - tt
-     - 66.2
-     - 49.8
-     - 119 to 136
+     - 73.3
+     - 92.2
+     - 52.1
+     - 87 to 112
+     - met
+   * - ss_cold
+     - 71.8
+     - 90.2
+     - 49.5
+     - 60 to 85
+     - met
+   * - ff_hot
+     - 73.9
+     - 94.0
+     - 40.8
+     - 98 to 152
      - met
    * - ss_cold_low
-     - 66.4
+     - 68.7
+     - 86.8
      - 47.7
-     - 87 to 95
+     - 68 to 93
      - met
    * - ff_hot_low
-     - 64.1
-     - 34.7
-     - 113 to 165
+     - 72.9
+     - 89.8
+     - 34.4
+     - 80 to 137
      - met
    * - ss_bcs
-     - 64.3
-     - 49.4
-     - 109 to 121
+     - 67.9
+     - 86.7
+     - 51.0
+     - 88 to 113
      - met
    * - ff_wcs
-     - 67.6
-     - 50.2
-     - 120 to 141
+     - 78.8
+     - 97.5
+     - 52.7
+     - 83 to 109
+     - met
+   * - ff_wcs_high
+     - 79.5
+     - 98.3
+     - 53.6
+     - 86 to 114
+     - met
+   * - ss_bcs_low
+     - 67.5
+     - 85.7
+     - 42.1
+     - 71 to 102
+     - met
+   * - tt_hot_low
+     - 76.6
+     - 93.8
+     - 37.1
+     - 68 to 119
+     - met
+   * - tt_hot_high
+     - 77.9
+     - 97.8
+     - 44.1
+     - 86 to 137
+     - met
+   * - ss_hot_low
+     - 79.6
+     - 97.1
+     - 39.5
+     - 56 to 99
+     - met
+   * - ss_hot_high
+     - 81.1
+     - 101.1
+     - 46.9
+     - 74 to 122
      - met
 
-At ff_hot_low the loop gain falls from 60.4 dB at 0.55 V to 38.8 dB at 0.25 V and 34.7 dB at
-0.95 V. No row bounds the loop gain.
+The crossings tt_hot_low, tt_hot_high, ss_hot_low and ss_hot_high are tt and ss transistors (ss
+with wcs passives) at 85 C and 1.14 V or 1.26 V, where rsil is highest. In hold the margin is
+85.7 deg or more everywhere, because Rz keeps the Miller zero above the hold state's crossover
+(section 2, integrator OTA). At ff_hot_low the loop gain falls to 34.4 dB at the ends of the
+control range. No row bounds the loop gain.
 
 5.3 Transfer step
 -----------------

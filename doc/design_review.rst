@@ -450,3 +450,9 @@ amended them (E10 to E14). The table gives each case in the same form as section
      - Every parallel finger is merged; the mismatch rows on the extraction therefore overstate
        the dw and dl terms of merged devices.
      - .ci/run time; mismatch rows with the extracted core.
+   * - E15
+     - Hold loads OUT with C1 alone, and the Rz-Cc zero sat below that pole: 32.8 deg
+       extracted at ss, 1.26 V, 85 C.
+     - serious
+     - Rz 3.1 kohm, 20 segments; cascode 32 um.
+     - ota_loop in three switch states; hot crossings.

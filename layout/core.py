@@ -197,12 +197,13 @@ ROWS = [
         mos("xm7",    "pmos", 72,   1,   18, "OUT",  "IB_OTA", "SP",  "VDD"),
         mos("xmenb",  "pmos", 20,   0.13, 5, "SP",   "ENB",  "VDD",  "VDD"),
     ]),
-    dict(name="resistor", flip=True, centre="SUM", items=[dict(name="xrz", kind="rsil", a="X", z="Z")]),
+    dict(name="resistor", flip=True, centre="SUM", items=[dict(name="xrz", kind="rsil", a="X", z="Z",
+                                                                segments=20, room=32)]),
     dict(name="amplifier_n", flip=False, centre="SUM", items=[
         mos("xm9",    "nmos", 1,    2,    1, "VCAS", "VCAS", "VSS",  "VSS"),
         mos("xmen",   "nmos", 10,   0.13, 4, "SN",   "EN",   "VSS",  "VSS"),
         mos("xm6",    "nmos", 21,   0.4,  7, "C6",   "X",    "SN",   "VSS"),
-        mos("xm6c",   "nmos", 16,   0.3,  4, "OUT",  "VCAS", "C6",   "VSS"),
+        mos("xm6c",   "nmos", 32,   0.3,  4, "OUT",  "VCAS", "C6",   "VSS"),
     ] + mirror_units()),
     dict(name="pair", flip=True, centre="SUM", items=pair_row()),
     dict(name="summing", flip=False, centre="SUM", items=[
@@ -279,7 +280,11 @@ def draw_row(row):
     x, height, bulk, reach = 1.0 + TAP_LEFT, 0.0, None, 0.0
     for item in row["items"]:
         if item["kind"] == "rsil":
-            device = pcell("rsil", {"w": "0.5u", "l": "10u", "NumberOfSegments": 32,
+            # The row keeps room for 32 segments, so that the lines above and
+            # below stay where they are. Extracted transfer steps moved by 0.4
+            # to 0.6 mV when the lines beside the SUM dummies' gates shifted.
+            x += (item["room"] - item["segments"]) * 1.0
+            device = pcell("rsil", {"w": "0.5u", "l": "10u", "NumberOfSegments": item["segments"],
                                     "SegmentConnection": "Serial", "SegmentSpacing": "1u"})
             cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, 0.0)))
             # one block over all segments, whose own blocks are closer than EXTB.b

@@ -36,7 +36,7 @@ transfer rows miss.
  bias: beta multiplier with start-up, VREF, VREFS --> all blocks TEST, VFORCE --> preset path
 ```
 
-The drawn core is 175.5 um by 288.7 um (`make layout`, KLayout DRC clean and LVS matched in
+The drawn core is 175.5 um by 306.7 um (`make layout`, KLayout DRC clean and LVS matched in
 the analog sign-off configuration). The unit-capacitor array with its dummy ring is at the top,
 Ccen in strips at the right and the OTA rows under the summing line.
 
@@ -64,8 +64,9 @@ the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 
 own.
 
 The figures below name their run. "Clean-clone run of bc11da3" is `.ci/run` on a fresh clone
-of that commit, whose circuits and benches are this revision's; "this revision" marks `signoff
-sim` runs of single benches on the same circuits; "model" is `make model`.
+of that commit, whose circuits differ from this revision's only in the integrator OTA (Rz of 4.5
+kohm and a 16 um output cascode); "this revision" marks `signoff sim` runs of single benches on
+this revision's circuits; "model" is `make model`.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
@@ -73,13 +74,13 @@ sim` runs of single benches on the same circuits; "model" is `make model`.
 | Static sampling-phase error (UI) | at most 0.04 | 0.0147; 0.0028 to 0.0220 over eight mismatch samples | 0.0186 | 0.0079 | met | clean-clone run of bc11da3, schematic core, phase bench released at the null |
 | Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.065, 0.014 | 0, 0, 0.099, 0.034 | 0, 0, 0.081, 0.031 | met | clean-clone run of bc11da3, schematic core |
 | Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 13 times; the fast release settles in 50, 82 and 60 | clean-clone run of bc11da3, schematic core |
-| OTA settling to 0.2%, extracted (ns) | at most 20 | 23.1 | 27.4 | 24.6 | missed; the bench stops on its 5% step check (5.6, 6.1 and 7.3%) | clean-clone run of bc11da3, drawn core's configuration |
-| OTA settling to 0.2%, schematic (ns) | at most 20 | 23.3 | 29.3 | 25.6 | missed | clean-clone run of bc11da3, schematic core |
-| OUT alone settling, extracted (ns) | no row | 45.5 | 54.1 | 54.7 | figure | clean-clone run of bc11da3, drawn core's configuration |
-| OTA loop phase margin, extracted, worst level (deg) | at least 60 | 71.3 | 64.1 | 67.5 | met | clean-clone run of bc11da3, drawn core's configuration |
-| OTA loop phase margin, schematic, worst level (deg) | at least 60 | 83.3 | 83.3 | 78.2 | met | clean-clone run of bc11da3, schematic core |
-| Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.35 to +2.60 | +2.33 to +4.23 | -3.71 to +0.13 | missed | clean-clone run of bc11da3, drawn core's configuration |
-| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.66 to +0.47 | -1.19 to +0.42 | -0.26 to +0.27 | met on the schematic | clean-clone run of bc11da3, schematic core |
+| OTA settling to 0.2%, extracted (ns) | at most 20 | 21.4 | 24.2 | 23.8 | missed; the bench stops on its 5% step check (5.6, 6.3 and 7.1%) | this revision, ota_settle, drawn core's configuration |
+| OTA settling to 0.2%, schematic (ns) | at most 20 | 22.3 | 27.1 | 25.0 | missed | this revision, ota_settle, schematic core |
+| OUT alone settling, extracted (ns) | no row | 45.4 | 54.0 | 54.5 | figure | this revision, ota_settle, drawn core's configuration |
+| OTA loop phase margin, extracted, worst switch state and level (deg) | at least 60 | 73.3; hold 92.2 | 71.8; hold 90.2 | 73.9; hold 94.0 | met | this revision, ota_loop, drawn core's configuration |
+| OTA loop phase margin, schematic, worst switch state and level (deg) | at least 60 | 79.6 | 78.1 | 80.3 | met | this revision, ota_loop, schematic core |
+| Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.40 to +2.57 | +2.30 to +4.21 | -3.74 to +0.08 | missed | this revision, transfer, drawn core's configuration |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.75 to +0.44 | -1.22 to +0.41 | -0.39 to -0.28 | met on the schematic | this revision, transfer, schematic core |
 | V-to-I loop phase margin (deg) | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
 | VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
@@ -92,8 +93,9 @@ sim` runs of single benches on the same circuits; "model" is `make model`.
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
 The re-centred VCO is described, with its figures at the corners and six crossings, in the
-design notes, section 1.1; the crossings of the earlier revision are in section 5. Every row not met, and every part not built, stands in `signoff/pending` with its
-reason.
+design notes, section 1.1. The integrator loop's margin in each switch state at every crossing is
+in section 5.2, and the other crossings of an earlier revision in section 5. Every row not met,
+and every part not built, stands in `signoff/pending` with its reason.
 
 ## 3 Sign-off
 
