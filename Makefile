@@ -102,7 +102,7 @@ model-check: deps rtl extracted
 
 CROSSINGS        := crossings/crossings.toml
 CROSSING_CORNERS ?= ss_cold_low ff_hot_low ss_bcs ff_wcs ff_wcs_high ss_bcs_low tt_hot_low tt_hot_high \
-                    ss_hot_low ss_hot_high
+                    ss_hot_low ss_hot_high ss_cold_high tt_cold_high ff_cold_high
 CROSSING_BENCHES := transfer ota_settle ota_loop vco_vi_loop vco_gain startup
 AT_startup       := ramp=1u ramp=10u ramp=100u
 

@@ -19,10 +19,16 @@ xbias vdd 0 ibo ibv vref bias
 xrvs   vref vrefs 0 rppd w=4u l=4u b=0
 xcvs   0 vrefs 0 0 sg13_lv_nmos w=10u l=10u m=440
 
-* OTA and VCO reference inputs, diode-connected PMOS as in those blocks
+* OTA reference input: its diode and the gates of its 25 mirror units
 vmo   vdd ibo_m 0
-xmota ibo ibo ibo_m vdd sg13_lv_pmos w=4u l=2u
-xmvco ibv ibv vdd vdd sg13_lv_pmos w=4u l=2u
+xmota ibo ibo ibo_m vdd sg13_lv_pmos w=4u l=1u
+xmotg 0   ibo vdd   vdd sg13_lv_pmos w=4u l=1u m=25
+* VCO reference input: its diode and the quarter copy into the tail diode
+vmv   vdd ibv_m 0
+xmvco ibv ibv ibv_m vdd sg13_lv_pmos w=4u l=2u
+xmvcp vnb ibv vdd   vdd sg13_lv_pmos w=1u l=2u
+xmvnb vnb vnb 0     0   sg13_lv_nmos w=1u l=2u
+xmvnt vdd vnb 0     0   sg13_lv_nmos w=1u l=2u
 * estimated VREF and VREFS wire loads
 cvr   vref 0 20f
 cvs   vrefs 0 20f
@@ -37,8 +43,13 @@ xbiasr vddr 0 ibor ibvr vrefr bias
 xrvsr  vrefr vrefsr 0 rppd w=4u l=4u b=0
 xcvsr  0 vrefsr 0 0 sg13_lv_nmos w=10u l=10u m=440
 vmor  vddr ibor_m 0
-xmotar ibor ibor ibor_m vddr sg13_lv_pmos w=4u l=2u
-xmvcor ibvr ibvr vddr vddr sg13_lv_pmos w=4u l=2u
+xmotar ibor ibor ibor_m vddr sg13_lv_pmos w=4u l=1u
+xmotgr 0    ibor vddr   vddr sg13_lv_pmos w=4u l=1u m=25
+vmvr  vddr ibvr_m 0
+xmvcor ibvr ibvr ibvr_m vddr sg13_lv_pmos w=4u l=2u
+xmvcpr vnbr ibvr vddr   vddr sg13_lv_pmos w=1u l=2u
+xmvnbr vnbr vnbr 0      0    sg13_lv_nmos w=1u l=2u
+xmvntr vddr vnbr 0      0    sg13_lv_nmos w=1u l=2u
 cvrr  vrefr 0 20f
 cvsr  vrefsr 0 20f
 
@@ -47,7 +58,7 @@ vtc   ntc  0 {tcross}
 vte   nte  0 {tend}
 
 .tran 10n {tend}
-.save i(vmo) i(vmor) v(vref) v(vrefr) v(vrefs) v(vrefsr) v(vdd) v(ntc) v(nte)
+.save i(vmo) i(vmor) i(vmv) i(vmvr) v(vref) v(vrefr) v(vrefs) v(vrefsr) v(vdd) v(ntc) v(nte)
 
 * ------------------------------------------------------------------------------
 * Settling
@@ -61,6 +72,7 @@ let tlast = v(nte)[0]
 meas tran ib_work   avg i(vmor)  from=$&tc to=$&tlast
 meas tran vref_work avg v(vrefr) from=$&tc to=$&tlast
 meas tran vrefs_work avg v(vrefsr) from=$&tc to=$&tlast
+meas tran ibv_work  avg i(vmvr)  from=$&tc to=$&tlast
 meas tran ib_start  find i(vmor) at=0
 let ibias_ua = ib_work*1e6
 let vref_v = vref_work
@@ -75,6 +87,19 @@ let out_at = tc
 while idx > 0
   if err[idx] > band
     let out_at = time[idx]
+    break
+  end
+  let idx = idx - 1
+end
+
+* IB_VCO, read the same way
+let vcband = 0.05*ibv_work
+let vcerr = abs(i(vmv) - ibv_work)
+let idx = length(time) - 1
+let vcout_at = tc
+while idx > 0
+  if vcerr[idx] > vcband
+    let vcout_at = time[idx]
     break
   end
   let idx = idx - 1
@@ -107,10 +132,14 @@ while idx > 0
 end
 
 let ib_settle_us = (out_at - tc)*1e6
+let ibv_settle_us = (vcout_at - tc)*1e6
 let vref_settle_us = (vout_at - tc)*1e6
 let vrefs_settle_us = (sout_at - tc)*1e6
 if out_at < tc
   let ib_settle_us = 0
+end
+if vcout_at < tc
+  let ibv_settle_us = 0
 end
 if vout_at < tc
   let vref_settle_us = 0
@@ -118,15 +147,18 @@ end
 if sout_at < tc
   let vrefs_settle_us = 0
 end
-let settle_us = max(ib_settle_us, max(vref_settle_us, vrefs_settle_us))
-if (ibias_ua < 5) | (ibias_ua > 20)
+let settle_us = max(max(ib_settle_us, ibv_settle_us), max(vref_settle_us, vrefs_settle_us))
+let ibv_ua = ibv_work*1e6
+if (ibias_ua < 5) | (ibias_ua > 20) | (ibv_ua < 5) | (ibv_ua > 20)
   let settle_us = (tlast - tc)*1e6
 end
 echo "ibias_ua = $&ibias_ua"
 echo "vref_v = $&vref_v"
 let vrefs_v = vrefs_work
 echo "vrefs_v = $&vrefs_v"
+echo "ibv_ua = $&ibv_ua"
 echo "ib_settle_us = $&ib_settle_us"
+echo "ibv_settle_us = $&ibv_settle_us"
 echo "vref_settle_us = $&vref_settle_us"
 echo "vrefs_settle_us = $&vrefs_settle_us"
 echo "settle_us = $&settle_us"
