@@ -9,10 +9,18 @@
 * ------------------------------------------------------------------------------
 
 * 2u/2u and 4 x 2u/2u: K = 4, long for low mismatch
-xmn1  n1     n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
-xmn2  pg     n1   rs   VSS  sg13_lv_nmos w=2u  l=2u m=4
-* 48u/1u (12.5 kohm): 10 uA at tt
-xr1   rs     VSS  VSS       rppd w=1u l=48u b=0
+xmn1  n1x    n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+xmn2  pgc    n1   rs   VSS  sg13_lv_nmos w=2u  l=2u m=4
+
+* The NMOS output resistance is low at any length in this kit, so the drains
+* of xmn1, xmn2 and the output copies are cascoded to one voltage below VCN.
+* Without them the currents rose about 8% from 1.14 V to 1.26 V. The mirror
+* gate n1 is taken above the cascode of xmn1, as in a wide-swing mirror.
+* 4u/0.5u: at least 0.1 V across each at ss, 85 C, 1.14 V
+xmn1c n1     vcn  n1x  VSS  sg13_lv_nmos w=4u  l=0.5u
+xmn2c pg     vcn  pgc  VSS  sg13_lv_nmos w=4u  l=0.5u
+* 45u/1u (11.7 kohm): 10 uA at tt
+xr1   rs     VSS  VSS       rppd w=1u l=45u b=0
 * 10u/10u PMOS in inversion, about 1.5 pF on rs: a whole-macro run whose
 * time step stalled on the core ran through once rs had it
 xcrs  VDD    rs   VDD  VDD  sg13_lv_pmos w=10u l=10u
@@ -40,12 +48,23 @@ xms3  pg     su   n1   VSS  sg13_lv_nmos w=1u  l=0.5u
 xcsu  VSS    su   VSS  VSS  sg13_lv_nmos w=2u  l=2u
 
 * ------------------------------------------------------------------------------
+* Cascode gate
+* ------------------------------------------------------------------------------
+
+* 8u/2u: 10 uA from the core
+xmpcn vcn    pg   VDD  VDD  sg13_lv_pmos w=8u  l=2u
+* 0.5u/1u: VCN 0.54 to 0.70 V over corners
+xmcn  vcn    vcn  VSS  VSS  sg13_lv_nmos w=0.5u l=1u
+
+* ------------------------------------------------------------------------------
 * Reference outputs
 * ------------------------------------------------------------------------------
 
-* 2u/2u: 1:1 copies of xmn1
-xmo1  IB_OTA n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
-xmo2  IB_VCO n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+* 2u/2u: 1:1 copies of xmn1, cascoded as xmn1
+xmo1  o1     n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+xmo2  o2     n1   VSS  VSS  sg13_lv_nmos w=2u  l=2u
+xmo1c IB_OTA vcn  o1   VSS  sg13_lv_nmos w=4u  l=0.5u
+xmo2c IB_VCO vcn  o2   VSS  sg13_lv_nmos w=4u  l=0.5u
 
 * ------------------------------------------------------------------------------
 * VREF

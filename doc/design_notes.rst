@@ -189,47 +189,47 @@ bias, ``signoff sim``). Block runs read K/Kc about 5% above the whole macro's fo
      - 0.570
      - 15.05
      - 0.197
-     - 69.7
+     - 69.5
    * - ss_cold
-     - 0.657
-     - 13.47
+     - 0.656
+     - 13.48
      - 0.177
-     - 74.1
+     - 73.5
    * - ff_hot
-     - 0.529
+     - 0.528
      - 13.94
      - 0.183
-     - 64.8
+     - 64.3
    * - ss_cold_low (ss, 1.14 V, 0 C)
      - 0.543
      - 15.93
      - 0.209
-     - 73.0
+     - 72.1
    * - ff_hot_low (ff, 1.14 V, 85 C, bcs)
-     - 0.472
+     - 0.471
      - 14.83
      - 0.195
-     - 66.6
+     - 65.6
    * - ss_bcs (ss, 1.20 V, 27 C, bcs)
      - 0.437
      - 15.06
      - 0.198
-     - 70.0
+     - 68.6
    * - ff_wcs (ff, 1.20 V, 27 C, wcs)
      - 0.735
-     - 12.89
+     - 12.88
      - 0.169
-     - 69.0
+     - 69.8
    * - ff_wcs_high (ff, 1.26 V, 27 C, wcs)
      - 0.781
-     - 12.46
+     - 12.45
      - 0.163
-     - 68.2
+     - 69.2
    * - ss_bcs_low (ss, 1.14 V, 27 C, bcs)
-     - 0.427
+     - 0.426
      - 15.43
-     - 0.202
-     - 71.1
+     - 0.203
+     - 69.5
 
 The remaining spread is the sheet resistance (plus or minus 10%) and the supply (Kvco about as
 1/VDD at ff). The VDD term is not removed: a ring run from a fixed 0.95 V rail (an ideal source,
@@ -239,13 +239,10 @@ temperature. No on-chip quantity without a stable reference tracks rppd, so Kvco
 resistor spread. At the eight mismatch samples at tt Kvco reads 13.81 to 14.39 MHz/V and the
 centre 19.63 to 21.63 MHz (vco_gain, ``signoff sim --samples 8``).
 
-The crossings were run again on this revision (``make crossings-vco_gain crossings-ota_loop
-crossings-vco_vi_loop crossings-startup``, split reference and held-ring operating points): the
-vco_gain figures in the table are unchanged to the digits shown, the integrator loop keeps 78.4
-to 85.4 deg and the V-to-I loop 66.6 to 73.0 deg at the six crossings, and the bias current
-settles within 1.09 us except with the 100 us ramp at ff, wcs and 1.26 V, where it takes 1.98 us
-against the 2 us of bias_startup. The transfer, ota_settle and testmode benches were not run at
-the crossings.
+The table is of this revision, with the cascoded bias (``signoff sim`` of vco_gain and vco_vi_loop
+at the corners and crossings). The integrator loop and the bias start-up at every crossing are in
+sections 5.2 and 5.5. The transfer, ota_settle and testmode benches were not run at the
+crossings.
 
 The re-centred VCO was first backed out because the ota_loop bench found no operating point
 with it at ss_cold. The cause was numerical. Newton's steps from all nodes at zero ran away in
@@ -565,8 +562,8 @@ seen in schematic simulations at the corner named.
        schematic).
      - Rz of 20 segments (3.1 kohm at 27 C), written segment by segment in the schematic, keeps
        the zero above the hold crossover. The transfer margin at OUT = 0.25 V, which the zero had
-       carried, came back with the output cascode widened from 16 um to 32 um. Extracted: 71.8 to
-       73.9 deg at the corners and 67.5 deg or more at every crossing, 85.7 deg or more in hold
+       carried, came back with the output cascode widened from 16 um to 32 um. Extracted: 72.4 to
+       74.0 deg at the corners and 68.0 deg or more at every crossing, 85.8 deg or more in hold
        (section 5.2).
    * - core layout
      - With the resistor row narrower, the Metal4 line of XEFB, which drives the SUM dummy of the
@@ -575,6 +572,15 @@ seen in schematic simulations at the corner named.
        mark: +1.39 to +2.00 mV; ff_hot, 0.87 V line, positive mark: -1.35 to -1.74 mV).
      - The resistor row keeps room for 32 segments and the wider cascode is drawn with longer
        fingers, so every line keeps its place: +1.37 and -1.40 mV.
+   * - bias
+     - With the 100 us ramp to 1.26 V the bias took 2.2 to 3.5 us after the supply crossed 1.14 V
+       at ss and ff with 0 C and 85 C and at tt with 0 C (startup with IB_VCO in the check). The
+       currents rose about 8% from 1.14 V to 1.26 V: the drain of xmn2 (pg) and the drains of the
+       output copies followed VDD, and the NMOS output resistance is low at any length here.
+     - NMOS cascodes on xmn1, xmn2 and both output copies, from a cascode gate VCN of one weak
+       diode, with the mirror gate above the cascode of xmn1; the core resistor cut from 48 um to
+       45 um keeps the working current. The currents now move 2.3 to 3.0% over the supply range,
+       and every ramp settles within 1.53 us at every corner and crossing (section 5.5).
 
 3 Simulation cost
 =================
@@ -968,12 +974,13 @@ The crossings are given in the table below, with the typical corner as reference
      - 85
      - wcs
 
-Section 5.2 is of this revision, on the extracted core. Sections 5.1 and 5.3 to 5.6 come from an
-earlier revision, with Cc of 0.25 pF and the core simulated from its schematic, at the first four
-crossings (run "make crossings, schematic, 2026-12-23"; the tt figures from ``signoff sim
-crossings/crossings.toml BENCH --corner tt`` on the same revision). Their OTA figures no longer
-hold for this revision. In that run every bench converged and measured every case at every
-crossing, and the only row that missed, ota_settling, also missed at tt.
+Sections 5.2 and 5.5 are of this revision, 5.2 on the extracted core. Sections 5.1, 5.3, 5.4
+and 5.6 come from an earlier revision, with Cc of 0.25 pF and the core simulated from its
+schematic, at the first four crossings (run "make crossings, schematic, 2026-12-23"; the tt
+figures from ``signoff sim crossings/crossings.toml BENCH --corner tt`` on the same revision).
+Their OTA figures no longer hold for this revision. In that run every bench converged and
+measured every case at every crossing, and the only row that missed, ota_settling, also missed
+at tt.
 
 5.1 OTA settling
 ----------------
@@ -1055,88 +1062,106 @@ margin, which lies in the transfer everywhere, the worst margin in hold (the CT 
      - Crossover (MHz)
      - ota_stability
    * - tt
-     - 73.3
+     - 73.4
      - 92.2
      - 52.1
      - 87 to 112
      - met
    * - ss_cold
-     - 71.8
-     - 90.2
-     - 49.5
-     - 60 to 85
+     - 72.4
+     - 90.9
+     - 49.1
+     - 61 to 87
      - met
    * - ff_hot
-     - 73.9
-     - 94.0
-     - 40.8
-     - 98 to 152
+     - 74.0
+     - 94.1
+     - 40.7
+     - 98 to 154
      - met
    * - ss_cold_low
-     - 68.7
-     - 86.8
-     - 47.7
-     - 68 to 93
+     - 69.7
+     - 87.7
+     - 47.0
+     - 69 to 96
      - met
    * - ff_hot_low
-     - 72.9
-     - 89.8
-     - 34.4
-     - 80 to 137
+     - 73.3
+     - 90.2
+     - 33.9
+     - 81 to 143
      - met
    * - ss_bcs
-     - 67.9
-     - 86.7
-     - 51.0
-     - 88 to 113
+     - 68.8
+     - 87.7
+     - 50.0
+     - 90 to 118
      - met
    * - ff_wcs
-     - 78.8
-     - 97.5
-     - 52.7
-     - 83 to 109
+     - 77.9
+     - 96.4
+     - 53.5
+     - 79 to 101
      - met
    * - ff_wcs_high
-     - 79.5
-     - 98.3
-     - 53.6
-     - 86 to 114
+     - 78.3
+     - 96.8
+     - 54.7
+     - 81 to 104
      - met
    * - ss_bcs_low
-     - 67.5
-     - 85.7
-     - 42.1
-     - 71 to 102
+     - 68.7
+     - 86.8
+     - 40.8
+     - 71 to 105
      - met
    * - tt_hot_low
-     - 76.6
-     - 93.8
-     - 37.1
-     - 68 to 119
+     - 77.3
+     - 94.4
+     - 36.6
+     - 69 to 125
      - met
    * - tt_hot_high
-     - 77.9
-     - 97.8
-     - 44.1
-     - 86 to 137
+     - 78.1
+     - 98.2
+     - 43.8
+     - 87 to 141
      - met
    * - ss_hot_low
-     - 79.6
-     - 97.1
-     - 39.5
-     - 56 to 99
+     - 80.7
+     - 97.8
+     - 38.7
+     - 56 to 104
      - met
    * - ss_hot_high
-     - 81.1
-     - 101.1
-     - 46.9
-     - 74 to 122
+     - 81.5
+     - 101.7
+     - 46.4
+     - 75 to 129
+     - met
+   * - ss_cold_high
+     - 73.6
+     - 92.2
+     - 59.0
+     - 73 to 94
+     - met
+   * - tt_cold_high
+     - 71.2
+     - 89.3
+     - 57.2
+     - 88 to 107
+     - met
+   * - ff_cold_high
+     - 68.0
+     - 85.9
+     - 54.8
+     - 104 to 123
      - met
 
 The crossings tt_hot_low, tt_hot_high, ss_hot_low and ss_hot_high are tt and ss transistors (ss
 with wcs passives) at 85 C and 1.14 V or 1.26 V, where rsil is highest. In hold the margin is
-85.7 deg or more everywhere, because Rz keeps the Miller zero above the hold state's crossover
-(section 2, integrator OTA). At ff_hot_low the loop gain falls to 34.4 dB at the ends of the
+85.8 deg or more everywhere, because Rz keeps the Miller zero above the hold state's crossover
+(section 2, integrator OTA). At ff_hot_low the loop gain falls to 33.9 dB at the ends of the
 control range. No row bounds the loop gain.
 
 5.3 Transfer step
@@ -1242,57 +1267,139 @@ every crossing.
 -----------------
 
 The startup bench ramps the supply in 1, 10 and 100 us and reads the time from the supply
-crossing 1.14 V until the bias current and VREF stay within 5% of their working values. The
-bias_startup row allows at most 2 us, and the bias_current row asks for 5 to 20 uA.
+crossing 1.14 V until IB_OTA, IB_VCO, VREF and VREFS stay within 5% of their working values.
+IB_OTA drives the OTA's diode and mirror gates and IB_VCO the VCO's diode and quarter copy, as in
+the blocks. The bias_startup row allows at most 2 us, and the bias_current row asks for 5 to
+20 uA. This subsection is of this revision (``signoff sim signoff/alotrack.toml startup`` at the
+corners and ``signoff sim crossings/crossings.toml startup`` at the crossings, schematic bias).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Bias current (uA)
+     - IB_OTA (uA)
+     - IB_VCO (uA)
      - VREF (V)
-     - Start-up, 1 us ramp (us)
-     - Start-up, 10 us ramp (us)
-     - Start-up, 100 us ramp (us)
-     - bias_startup, bias_current
+     - 1 us ramp (us)
+     - 10 us ramp (us)
+     - 100 us ramp (us)
    * - tt
-     - 9.87
+     - 10.06
+     - 10.04
+     - 0.413
+     - 1.26
+     - 0.00
+     - 0.00
+   * - ss_cold
+     - 7.64
+     - 7.62
+     - 0.438
+     - 1.33
+     - 0.00
+     - 0.00
+   * - ff_hot
+     - 15.41
+     - 15.36
      - 0.411
-     - 1.49
-     - 0.14
-     - 0
-     - met
+     - 1.31
+     - 0.00
+     - 0.00
    * - ss_cold_low
-     - 8.23
-     - 0.447
-     - 1.48
-     - 0
-     - 0
-     - met
+     - 8.89
+     - 8.87
+     - 0.450
+     - 1.28
+     - 0.00
+     - 0.00
    * - ff_hot_low
-     - 14.10
-     - 0.402
-     - 1.55
-     - 0
-     - 0
-     - met
+     - 15.06
+     - 14.94
+     - 0.407
+     - 1.29
+     - 0.00
+     - 0.00
    * - ss_bcs
-     - 11.02
-     - 0.469
-     - 1.48
-     - 0.14
-     - 0
-     - met
+     - 12.09
+     - 12.05
+     - 0.473
+     - 1.26
+     - 0.00
+     - 0.00
    * - ff_wcs
-     - 8.99
-     - 0.357
+     - 8.55
+     - 8.52
+     - 0.355
+     - 1.27
+     - 0.00
+     - 0.00
+   * - ff_wcs_high
+     - 8.64
+     - 8.62
+     - 0.356
+     - 1.27
+     - 0.21
+     - 0.00
+   * - ss_bcs_low
+     - 11.93
+     - 11.87
+     - 0.466
+     - 1.27
+     - 0.00
+     - 0.00
+   * - tt_hot_low
+     - 12.79
+     - 12.70
+     - 0.429
+     - 1.39
+     - 0.00
+     - 0.00
+   * - tt_hot_high
+     - 13.11
+     - 13.06
+     - 0.434
+     - 1.39
+     - 0.00
+     - 0.00
+   * - ss_hot_low
+     - 11.04
+     - 10.95
+     - 0.453
+     - 1.52
+     - 0.00
+     - 0.00
+   * - ss_hot_high
+     - 11.32
+     - 11.29
+     - 0.461
      - 1.50
-     - 0.15
-     - 0
-     - met
+     - 0.07
+     - 0.00
+   * - ss_cold_high
+     - 7.83
+     - 7.82
+     - 0.442
+     - 1.29
+     - 0.31
+     - 0.00
+   * - tt_cold_high
+     - 9.02
+     - 9.00
+     - 0.409
+     - 1.19
+     - 0.18
+     - 0.00
+   * - ff_cold_high
+     - 10.55
+     - 10.52
+     - 0.379
+     - 1.11
+     - 0.04
+     - 0.00
 
-VREF sets the 1 us figures, because its decoupling is charged by its follower. The bias current
-alone settles in 0.71 to 0.80 us.
+VREFS sets every 1 us figure, because its 470 pF is charged from VREF through about 300 ohm.
+From 1.14 V to 1.26 V the bias currents move by 2.3 to 3.0% (an ngspice DC sweep of the bias
+alone, loaded by the OTA's and VCO's diodes, at ss and ff with 0 C and 85 C and at tt with 0 C and
+27 C), so the supply's last 0.12 V on a slow ramp no longer holds them outside the 5% band.
 
 5.6 Test-mode count
 -------------------

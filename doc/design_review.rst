@@ -456,3 +456,9 @@ amended them (E10 to E14). The table gives each case in the same form as section
      - serious
      - Rz 3.1 kohm, 20 segments; cascode 32 um.
      - ota_loop in three switch states; hot crossings.
+   * - E16
+     - On a 100 us ramp the bias took 3.5 us after 1.14 V at ss, 1.26 V, 0 C, rising 8%
+       with VDD.
+     - serious
+     - NMOS cascodes on core and output copies.
+     - startup with IB_VCO; crossings at 1.26 V.

@@ -65,7 +65,7 @@ own.
 
 The figures below name their run. "Clean-clone run of bc11da3" is `.ci/run` on a fresh clone
 of that commit, whose circuits differ from this revision's only in the integrator OTA (Rz of 4.5
-kohm and a 16 um output cascode); "this revision" marks `signoff sim` runs of single benches on
+kohm and a 16 um output cascode) and in the bias (no cascodes); "this revision" marks `signoff sim` runs of single benches on
 this revision's circuits; "model" is `make model`.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
@@ -74,17 +74,17 @@ this revision's circuits; "model" is `make model`.
 | Static sampling-phase error (UI) | at most 0.04 | 0.0147; 0.0028 to 0.0220 over eight mismatch samples | 0.0186 | 0.0079 | met | clean-clone run of bc11da3, schematic core, phase bench released at the null |
 | Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.065, 0.014 | 0, 0, 0.099, 0.034 | 0, 0, 0.081, 0.031 | met | clean-clone run of bc11da3, schematic core |
 | Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 13 times; the fast release settles in 50, 82 and 60 | clean-clone run of bc11da3, schematic core |
-| OTA settling to 0.2%, extracted (ns) | at most 20 | 21.4 | 24.2 | 23.8 | missed; the bench stops on its 5% step check (5.6, 6.3 and 7.1%) | this revision, ota_settle, drawn core's configuration |
-| OTA settling to 0.2%, schematic (ns) | at most 20 | 22.3 | 27.1 | 25.0 | missed | this revision, ota_settle, schematic core |
-| OUT alone settling, extracted (ns) | no row | 45.4 | 54.0 | 54.5 | figure | this revision, ota_settle, drawn core's configuration |
-| OTA loop phase margin, extracted, worst switch state and level (deg) | at least 60 | 73.3; hold 92.2 | 71.8; hold 90.2 | 73.9; hold 94.0 | met | this revision, ota_loop, drawn core's configuration |
-| OTA loop phase margin, schematic, worst switch state and level (deg) | at least 60 | 79.6 | 78.1 | 80.3 | met | this revision, ota_loop, schematic core |
-| Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.40 to +2.57 | +2.30 to +4.21 | -3.74 to +0.08 | missed | this revision, transfer, drawn core's configuration |
-| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.75 to +0.44 | -1.22 to +0.41 | -0.39 to -0.28 | met on the schematic | this revision, transfer, schematic core |
-| V-to-I loop phase margin (deg) | at least 60 | 69.7 | 74.1 | 64.8 | met | this revision, vco_vi_loop, schematic VCO |
-| VREF loop phase margin (deg) | at least 60 | 98.8 | 97.9 | 109.3 | met | this revision, vref_loop, schematic |
-| Bias start-up, worst ramp, VREF and VREFS in the check (us) | at most 2 | 1.07 | 1.10 | 1.21 | met | this revision, startup, schematic |
-| Bias current (uA) | 5 to 20 | 9.86 | 7.22 | 14.9 | met | this revision, startup, schematic |
+| OTA settling to 0.2%, extracted (ns) | at most 20 | 21.6 | 24.2 | 23.8 | missed; the bench stops on its 5% step check (5.7, 6.3 and 7.0%) | this revision, ota_settle, drawn core's configuration |
+| OTA settling to 0.2%, schematic (ns) | at most 20 | 22.5 | 27.0 | 25.0 | missed | this revision, ota_settle, schematic core |
+| OUT alone settling, extracted (ns) | no row | 45.1 | 53.1 | 54.2 | figure | this revision, ota_settle, drawn core's configuration |
+| OTA loop phase margin, extracted, worst switch state and level (deg) | at least 60 | 73.4; hold 92.2 | 72.4; hold 90.9 | 74.0; hold 94.1 | met | this revision, ota_loop, drawn core's configuration |
+| OTA loop phase margin, schematic, worst switch state and level (deg) | at least 60 | 79.6 | 78.5 | 80.4 | met | this revision, ota_loop, schematic core |
+| Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.33 to +2.60 | +2.33 to +4.25 | -3.55 to +0.21 | missed | this revision, transfer, drawn core's configuration |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.77 to +0.42 | -1.25 to +0.39 | -0.44 to -0.32 | met on the schematic | this revision, transfer, schematic core |
+| V-to-I loop phase margin (deg) | at least 60 | 69.5 | 73.5 | 64.3 | met | this revision, vco_vi_loop, schematic VCO |
+| VREF loop phase margin (deg) | at least 60 | 98.7 | 97.7 | 109.9 | met | this revision, vref_loop, schematic |
+| Bias start-up, worst ramp, IB_OTA, IB_VCO, VREF and VREFS in the check (us) | at most 2 | 1.26 | 1.33 | 1.31 | met; 1.53 or less at every crossing | this revision, startup, schematic |
+| Bias current, IB_OTA (uA) | 5 to 20 | 10.07 | 7.64 | 15.41 | met | this revision, startup, schematic |
 | Test-mode count against free-running frequency (%) | at most 1 | 0.26 | 0.22 | 0.39 | met | clean-clone run of bc11da3, schematic core |
 | VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22; 11.43 to 16.0 (project window: 11.43 MHz/V is K/Kc 0.15, the specification's floor) | 19.63 to 21.63, 13.81 to 14.39 | | | met | this revision, vco_gain at tt, eight samples, schematic |
 | VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0023 | 0.0009 | 0.0067; 0.0176 at 1.14 V | met | clean-clone run of bc11da3, schematic core |
@@ -94,7 +94,8 @@ this revision's circuits; "model" is `make model`.
 
 The re-centred VCO is described, with its figures at the corners and six crossings, in the
 design notes, section 1.1. The integrator loop's margin in each switch state at every crossing is
-in section 5.2, and the other crossings of an earlier revision in section 5. Every row not met,
+in section 5.2, the bias start-up at every crossing in section 5.5, and the other crossings of
+an earlier revision in section 5. Every row not met,
 and every part not built, stands in `signoff/pending` with its reason.
 
 ## 3 Sign-off
