@@ -49,11 +49,16 @@ The pins are listed in the table below.
 | VDD, VSS | supply | 1.2 V nominal |
 | RXIN | input | received line, about 0.6 V common mode |
 | VTHP, VTHN | input | slicer thresholds, plus and minus half the received peak |
-| TEST | input | high: loop broken, C1, CT and Ccen preset from VFORCE |
-| VFORCE | input | forced VCO control in test mode; held at VSS outside it |
+| TEST | input | high: loop broken, C1, CT and Ccen preset from VFORCE; high after every power-up until the preset is set |
+| VFORCE | input | forced VCO control in test mode; the preset control while TEST is high; held at VSS otherwise |
 | CLKREC | output | recovered 10 MHz clock |
 | DPOS, DNEG | output | sliced symbol, latched once a frame |
 | VCO_OUT | output | VCO square wave for the test-mode counter |
+
+The wave-difference loop has no frequency acquisition of its own, so the macro is preset after
+every power-up. TEST is held high with VFORCE at the control that sets the VCO within 1% of
+20 MHz, found from the two test-mode counts of VCO_OUT (at VFORCE of 0.6 V and 0.7 V, fitted in
+ln f). TEST is then released. With TEST held low from power-up the loop does not acquire.
 
 ## 2 Results
 
