@@ -581,6 +581,16 @@ seen in schematic simulations at the corner named.
        diode, with the mirror gate above the cascode of xmn1; the core resistor cut from 48 um to
        45 um keeps the working current. The currents now move 2.3 to 3.0% over the supply range,
        and every ramp settles within 1.53 us at every corner and crossing (section 5.5).
+   * - integrator
+     - With mismatch at tt the equal-sample step reads -2.03 mV (sample 5, 0.87 V line) and +2.07
+       mV (sample 3, 0.33 V line) against 1.7 mV (clean-clone run of 7cbefd1, schematic core). The
+       step is the sum of -4.3 mV in the transfer, +3.6 mV when the transfer switches and xctb open
+       with C1 alone on SUM, and +0.9 mV in the CT share (tt); at sample 3 the last two read +4.6
+       and +1.8 mV. Mismatch on one block at a time moves it by 0.9 mV at most (sequencer) and by
+       0.13 mV in the OTA, all blocks together by up to 1.9 mV. The row read -1.62 mV at worst on
+       the draws before the bias cascodes were added, which moved every later draw.
+     - Not fixed; the rows stand in the pending list. The charge of the opening and of the share
+       has to shrink before the samples can hold; the path of the spread is not traced further.
 
 3 Simulation cost
 =================
@@ -602,9 +612,11 @@ block benches it costs more: the transfer bench took about 16 min a corner on th
 against 13 min on the schematic, and ota_settle 12 min against 7 min (``signoff sim``, one or two
 processes on the machine).
 
-A clean-clone ``.ci/run`` of commit bc11da3 (8 cores, empty HOME, schematic core in the models
-configuration) took 104 min (6216 s): 92 min for the models configuration, 11 min for the drawn
-core's configuration and under a minute for the set-up and tests. The table gives each bench's
+A clean-clone ``.ci/run`` of commit 7cbefd1 (8 cores, empty HOME, schematic core in the models
+configuration) took 109 min: 96 min for the models configuration, with the lock bench at 80 to 82
+min a corner, and 12 min for the drawn core's. The earlier run of commit bc11da3 took 104 min
+(6216 s): 92 min for the models configuration, 11 min for the drawn core's configuration and
+under a minute for the set-up and tests. The table gives, for that run of bc11da3, each bench's
 wall time per run and its ngspice process-minutes (from each run folder's first to last file,
 with up to eleven processes on eight cores for the first 75 min).
 
@@ -658,11 +670,11 @@ would add about 80 process-minutes, which this CI time does not hold.
 
 The lock bench runs, at each corner, the worst stretch of the whole-period scan for the K/Kc of
 its own forced points (section 1), with the final runs at trtol = 1 (section 2, lock bench). The
-table gives the clean-clone run of bc11da3 (schematic core, re-centred VCO). The fast release
-settles at every corner. The slow release, let go at the model's worst phase, slips 13 to 18
-times and does not settle inside the 180 symbols, which the model's plain loop also reads as
-over 150 on these stretches (161 and 181 symbols, with 6 slips), and it decides 4 to 7 symbols
-wrong after symbol 150.
+table gives the clean-clone run of 7cbefd1 (schematic core, re-centred VCO, cascoded bias). The
+fast release settles at every corner. The slow release, let go at the model's worst phase, slips
+13 to 18 times and does not settle inside the 180 symbols, which the model's plain loop also reads
+as over 150 on these stretches (161 and 181 symbols, with 6 slips), and it decides 4 to 10
+symbols wrong after symbol 150.
 
 .. list-table::
    :header-rows: 1
@@ -677,7 +689,7 @@ wrong after symbol 150.
    * - tt
      - 0.198
      - 540000, -0.50 UI
-     - 50, 17
+     - 47, 18
      - 18
      - 181
      - 7
@@ -691,10 +703,10 @@ wrong after symbol 150.
    * - ff_hot
      - 0.183
      - 735550, -0.25 UI
-     - 60, 13
-     - 13
+     - 60, 14
+     - 14
      - 181
-     - 5
+     - 10
 
 The phase bench keeps the default options because its figure is a mean over 80 symbols. Its
 final run repeated with trtol = 1 read 0.0064 UI at tt and 0.0118 UI at ss_cold, against 0.0057
@@ -890,8 +902,8 @@ of an earlier revision.
 
 The phase bench released at the null (commit d2a7729, earlier VCO, schematic core, ``signoff
 sim``) read +0.0312, +0.0215 and +0.0314 UI at tt, ss_cold and ff_hot on that VCO's stretches.
-With the re-centred VCO and its own stretches it reads 0.0147, 0.0186 and 0.0079 UI, and 0.0028
-to 0.0220 UI over the eight mismatch samples at tt (clean-clone run of bc11da3), which this
+With the re-centred VCO and its own stretches it reads 0.0141, 0.0194 and 0.0136 UI, and 0.0065
+to 0.0272 UI over the eight mismatch samples at tt (clean-clone run of 7cbefd1), which this
 breakdown has not been redone for.
 The model puts the pattern's share of those windows at +0.0008, -0.0152 and +0.0010 UI, so the
 circuit's share is about +0.030, +0.037 and +0.030 UI, against +0.018, +0.009 and +0.024 UI from

@@ -68,33 +68,33 @@ with a push-pull follower serves the OTA, the transfer return and the CT and hol
 the samplers' top plates sit on VREFS, fed from VREF through about 300 ohm into 470 pF of their
 own.
 
-The figures below name their run. "Clean-clone run of bc11da3" is `.ci/run` on a fresh clone
-of that commit, whose circuits differ from this revision's only in the integrator OTA (Rz of 4.5
-kohm and a 16 um output cascode) and in the bias (no cascodes); "this revision" marks `signoff sim` runs of single benches on
-this revision's circuits; "model" is `make model`.
+The figures below name their run. "Clean-clone run of 7cbefd1" is `.ci/run` on a fresh clone
+of that commit, whose circuits are this revision's; "this revision" marks `signoff sim` runs of
+single benches on this revision's circuits; "model" is `make model`.
 
 | Row | Specification's limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.198 | 0.177 | 0.183 | inside the limit; no model figure yet | clean-clone run of bc11da3, schematic core |
-| Static sampling-phase error (UI) | at most 0.04 | 0.0147; 0.0028 to 0.0220 over eight mismatch samples | 0.0186 | 0.0079 | met | clean-clone run of bc11da3, schematic core, phase bench released at the null |
-| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.065, 0.014 | 0, 0, 0.099, 0.034 | 0, 0, 0.081, 0.031 | met | clean-clone run of bc11da3, schematic core |
-| Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 13 times; the fast release settles in 50, 82 and 60 | clean-clone run of bc11da3, schematic core |
+| K/Kc from the forced points | 0.15 to 0.5 (loop_gain, model fed by block runs) | 0.198 | 0.177 | 0.183 | inside the limit; no model figure yet | clean-clone run of 7cbefd1, schematic core |
+| Static sampling-phase error (UI) | at most 0.04 | 0.0141; 0.0065 to 0.0272 over eight mismatch samples | 0.0194 | 0.0136 | met | clean-clone run of 7cbefd1, schematic core, phase bench released at the null |
+| Phase window: decisions, frames, frame rate (%), spread (UI rms) | 0, 0, 0.1, 0.1 | 0, 0, 0.061, 0.013 | 0, 0, 0.100, 0.033 | 0, 0, 0.058, 0.026 | met | clean-clone run of 7cbefd1, schematic core |
+| Lock, worst stretch of the whole period (symbols) | at most 150 | 181 | 181 | 181 | missed: the slow release slips 18, 13 and 14 times; the fast release settles in 47, 82 and 60 | clean-clone run of 7cbefd1, schematic core |
 | OTA settling to 0.2%, extracted (ns) | at most 20 | 21.6 | 24.2 | 23.8 | missed; the bench stops on its 5% step check (5.7, 6.3 and 7.0%) | this revision, ota_settle, drawn core's configuration |
 | OTA settling to 0.2%, schematic (ns) | at most 20 | 22.5 | 27.0 | 25.0 | missed | this revision, ota_settle, schematic core |
 | OUT alone settling, extracted (ns) | no row | 45.1 | 53.1 | 54.2 | figure | this revision, ota_settle, drawn core's configuration |
 | OTA loop phase margin, extracted, worst switch state and level (deg) | at least 60 | 73.4; hold 92.2 | 72.4; hold 90.9 | 74.0; hold 94.1 | met | this revision, ota_loop, drawn core's configuration |
 | OTA loop phase margin, schematic, worst switch state and level (deg) | at least 60 | 79.6 | 78.5 | 80.4 | met | this revision, ota_loop, schematic core |
 | Transfer step with VE = VL, extracted, ends of the control range (mV) | +/- 1.7 | -0.33 to +2.60 | +2.33 to +4.25 | -3.55 to +0.21 | missed | this revision, transfer, drawn core's configuration |
-| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.77 to +0.42 | -1.25 to +0.39 | -0.44 to -0.32 | met on the schematic | this revision, transfer, schematic core |
+| Transfer step with VE = VL, schematic (mV) | +/- 1.7 | -0.77 to +0.42 | -1.25 to +0.39 | -0.44 to -0.32 | met on the schematic | clean-clone run of 7cbefd1, transfer, schematic core |
+| Transfer step with VE = VL, eight mismatch samples at tt, schematic (mV) | +/- 1.7 | -2.03 to +2.07 | | | missed at two of 32 values (samples 5 and 3) | clean-clone run of 7cbefd1, transfer, schematic core |
 | V-to-I loop phase margin (deg) | at least 60 | 69.5 | 73.5 | 64.3 | met | this revision, vco_vi_loop, schematic VCO |
 | VREF loop phase margin (deg) | at least 60 | 98.7 | 97.7 | 109.9 | met | this revision, vref_loop, schematic |
 | Bias start-up, worst ramp, IB_OTA, IB_VCO, VREF and VREFS in the check (us) | at most 2 | 1.26 | 1.33 | 1.31 | met; 1.53 or less at every crossing | this revision, startup, schematic |
 | Bias current, IB_OTA (uA) | 5 to 20 | 10.07 | 7.64 | 15.41 | met | this revision, startup, schematic |
-| Test-mode count against free-running frequency (%) | at most 1 | 0.26 | 0.22 | 0.39 | met | clean-clone run of bc11da3, schematic core |
-| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22; 11.43 to 16.0 (project window: 11.43 MHz/V is K/Kc 0.15, the specification's floor) | 19.63 to 21.63, 13.81 to 14.39 | | | met | this revision, vco_gain at tt, eight samples, schematic |
-| VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0023 | 0.0009 | 0.0067; 0.0176 at 1.14 V | met | clean-clone run of bc11da3, schematic core |
-| RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.56 | 2.59 | 2.26 | met | clean-clone run of bc11da3, schematic core |
-| Power (mW) | at most 2 | 0.577 | | | met | clean-clone run of bc11da3, schematic core |
+| Test-mode count against free-running frequency (%) | at most 1 | 0.29 | 0.43 | 0.36 | met | clean-clone run of 7cbefd1, schematic core |
+| VCO centre and Kvco, eight samples (MHz, MHz/V) | 18 to 22; 11.43 to 16.0 (project window: 11.43 MHz/V is K/Kc 0.15, the specification's floor) | 19.83 to 21.19, 13.69 to 14.47 | | | met | clean-clone run of 7cbefd1, vco_gain at tt, eight samples, schematic |
+| VCEN leak with no marks (nA) | at most 0.5 (project row) | 0.0023 | 0.0007 | 0.0067; 0.0178 at 1.14 V | met | clean-clone run of 7cbefd1, schematic core |
+| RXIN load of the running macro (pF) | 2.0 to 2.8 (project row) | 2.42 | 2.57 | 2.23 | met | clean-clone run of 7cbefd1, schematic core |
+| Power (mW) | at most 2 | 0.593 | | | met | clean-clone run of 7cbefd1, schematic core |
 | Drawn core: KLayout DRC, LVS, Magic DRC | 0, match, 0 | 0, match, 0 | | | met | this revision |
 
 The re-centred VCO is described, with its figures at the corners and six crossings, in the
@@ -130,8 +130,8 @@ CI runs `.ci/run`, which installs the Python packages, builds the counter, runs 
 are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop design table),
 `make crossings` (the block benches at six corner crossings, outside CI) and `make signoff`.
 
-A clean-clone `.ci/run` of commit bc11da3 took 104 minutes on 8 cores: 92 for the models
-configuration, whose lock bench (75 to 78 minutes a corner) is the longest path, and 11 for the
+A clean-clone `.ci/run` of commit 7cbefd1 took 109 minutes on 8 cores: 96 for the models
+configuration, whose lock bench (80 to 82 minutes a corner) is the longest path, and 12 for the
 drawn core's. It used about 700 core-minutes, so a 2-core machine would need about six hours,
 past the 120 minutes of CI. `make extracted` writes the merged netlist, and `make model-check`
 runs the lock bench on the model's three worst stretches, each at its corner, outside CI (about
