@@ -41,9 +41,14 @@ $(BUILD)/rtl/vco_counter: rtl/vco_counter.sv
 
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# The kit's PyCell library writes its preprocessed modules under one fixed name in the temp
+# folder and removes them, so two layout builds at once (the planted faults) collide there;
+# each checkout keeps its own temp folder.
+LAYOUT_TMP := $(abspath $(BUILD))/layout/tmp
+
 layout:
-	mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py -rd output=$(BUILD)/layout/core.gds
+	mkdir -p $(BUILD)/layout $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/core.py -rd output=$(BUILD)/layout/core.gds
 
 # Magic's extraction through signoff, every set of parallel fingers then merged into m = k
 extracted: layout
@@ -51,7 +56,7 @@ extracted: layout
 	$(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/core.spice $(BUILD)/extracted/core_merged.spice
 
 layout-image: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/image.py
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -t -r layout/image.py
 
 # ------------------------------------------------------------------------------
 # Benches
