@@ -132,7 +132,9 @@ are `make bench BENCH=ota_loop CORNER=ss_cold`, `make model` (the sampled-loop d
 
 A clean-clone `.ci/run` of commit 7cbefd1 took 109 minutes on 8 cores: 96 for the models
 configuration, whose lock bench (80 to 82 minutes a corner) is the longest path, and 12 for the
-drawn core's. It used about 700 core-minutes, so a 2-core machine would need about six hours,
+drawn core's. A second run, of commit 2d9ba73 with the same circuits, took 120 minutes (109 for
+the models configuration), so the time varies by a tenth between runs and reaches the 120 minutes
+of CI. The run of bc11da3 used about 700 core-minutes, so a 2-core machine would need about six hours,
 past the 120 minutes of CI. `make extracted` writes the merged netlist, and `make model-check`
 runs the lock bench on the model's three worst stretches, each at its corner, outside CI (about
 an hour on 8 cores).
