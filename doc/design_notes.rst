@@ -614,7 +614,7 @@ processes on the machine).
 
 A clean-clone ``.ci/run`` of commit 7cbefd1 (8 cores, empty HOME, schematic core in the models
 configuration) took 109 min: 96 min for the models configuration, with the lock bench at 80 to 82
-min a corner, and 12 min for the drawn core's. The earlier run of commit bc11da3 took 104 min
+min a corner, past half of its 160 allowed minutes, and 12 min for the drawn core's. The earlier run of commit bc11da3 took 104 min
 (6216 s): 92 min for the models configuration, 11 min for the drawn core's configuration and
 under a minute for the set-up and tests. The table gives, for that run of bc11da3, each bench's
 wall time per run and its ngspice process-minutes (from each run folder's first to last file,
